@@ -20,6 +20,8 @@ from .waveform import (
 TARGETS_MHZ = {0: 904.3, 1: 925.7}
 SWING_VPP = 0.8
 SETTLE_SHARE = 0.5
+# a loop gain of 0.99 loses about 5 % of its swing in 15 ns
+SWING_DROP = 0.02
 
 
 def report(message):
@@ -71,9 +73,32 @@ def segments(time, key):
     return [(time[a], time[b], key[a]) for a, b in zip(starts, stops)]
 
 
+def holding_frequency(time, value, start, stop):
+    """Frequency between start and stop, taken only while the oscillation holds.
+
+    The swing must reach SWING_VPP in both halves of the window and must not fall
+    from the first half to the second by more than SWING_DROP, because a code whose
+    loop gain has fallen below one still rings cleanly for tens of cycles.
+    """
+    middle = 0.5 * (start + stop)
+    early = swing(time, value, start, middle)
+    late = swing(time, value, middle, stop)
+    if min(early, late) < SWING_VPP:
+        raise WaveformError(
+            f"swing {early:.3f} then {late:.3f} Vpp between {start * 1e9:.1f} and {stop * 1e9:.1f} ns,"
+            f" below {SWING_VPP} Vpp, so the oscillator is not running"
+        )
+    if late < (1.0 - SWING_DROP) * early:
+        raise WaveformError(
+            f"swing falls from {early:.3f} to {late:.3f} Vpp between {start * 1e9:.1f} and"
+            f" {stop * 1e9:.1f} ns, so the oscillator is dying"
+        )
+    return frequency(time, value, start, stop)
+
+
 def segment_frequency(time, value, start, stop):
     """Frequency over the later part of a segment, after the code or supply step settles."""
-    return frequency(time, value, start + SETTLE_SHARE * (stop - start), stop)
+    return holding_frequency(time, value, start + SETTLE_SHARE * (stop - start), stop)
 
 
 # start-up and swing at codes 0 and 15
@@ -209,7 +234,7 @@ def calibration(directory):
         raise WaveformError(f"{path}: cal_done is not high over the measured window")
     if np.any(fail > 0.5 * high):
         raise WaveformError(f"{path}: cal_fail is high, so the search failed")
-    found = frequency(time, diff, time[0], time[-1]) / 1e6
+    found = holding_frequency(time, diff, time[0], time[-1]) / 1e6
     final = codes(data, path)
     if np.any(final != final[-1]):
         raise WaveformError(f"{path}: the code changes inside the measured window")

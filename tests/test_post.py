@@ -5,9 +5,14 @@ import math
 import numpy as np
 import pytest
 
+from pathlib import Path
+
 from bullseyevco import post
+from bullseyevco.waveform import WaveformError, read_wrdata
 
 from cases import synthetic
+
+CASES = Path(__file__).parent / "cases"
 
 
 def run(bench, directory, capsys, **environment):
@@ -102,6 +107,43 @@ def test_band_reversal_is_negative(tmp_path, capsys):
     assert code == 0
     assert figures["step_min_mhz"] < 0
     assert figures["step_min_mhz"] == pytest.approx(megahertz[8] - megahertz[9], abs=0.05)
+
+
+# a code that rings down is refused, whether it is still above 0.8 Vpp or not
+@pytest.mark.parametrize("start_vpp, time_constant, message", [(3.0, 100e-9, "dying"), (1.2, 27e-9, "not running")])
+def test_band_refuses_a_dying_code(tmp_path, capsys, start_vpp, time_constant, message):
+    time, value, index = synthetic.stepped(band_frequencies() * 1e6, 60e-9,
+                                           decay={15: (start_vpp / 2, time_constant)})
+    columns = {"time": time, "vd": value}
+    columns.update(synthetic.bits(index))
+    synthetic.write(tmp_path / "band.data", columns)
+    code, figures, error = run("band", tmp_path, capsys)
+    assert code == 1
+    assert message in error
+    assert "step_min_mhz" not in figures
+
+
+def test_band_takes_a_slowly_settling_code(tmp_path, capsys):
+    megahertz = band_frequencies()
+    time, value, index = synthetic.stepped(megahertz * 1e6, 60e-9, decay={15: (0.6, 3e-6)})
+    columns = {"time": time, "vd": value}
+    columns.update(synthetic.bits(index))
+    synthetic.write(tmp_path / "band.data", columns)
+    code, figures, _ = run("band", tmp_path, capsys)
+    assert code == 0
+    assert figures["f_bottom_mhz"] == pytest.approx(megahertz[-1], abs=0.05)
+
+
+def test_decaying_case_is_refused():
+    data = read_wrdata(CASES / "decaying_915mhz.data")
+    with pytest.raises(WaveformError, match="dying"):
+        post.holding_frequency(data["time"], data["vd"], 10e-9, 40e-9)
+
+
+def test_steady_case_gives_its_frequency():
+    data = read_wrdata(CASES / "sine_915mhz.data")
+    megahertz = post.holding_frequency(data["time"], data["vd"], 2e-9, 20e-9) / 1e6
+    assert megahertz == pytest.approx(915.0, abs=0.05)
 
 
 def test_band_fails_on_missing_code(tmp_path, capsys):

@@ -1,6 +1,7 @@
 """Synthetic oscillator waveforms with known answers, in ngspice wrdata form.
 
-Run as a script, it writes sine_915mhz.data beside it (0.9 Vpp, 20 ns).
+Run as a script, it writes sine_915mhz.data (0.9 Vpp, 20 ns) and
+decaying_915mhz.data (1.4 Vpp falling with a 100 ns time constant, 40 ns) beside it.
 """
 
 import math
@@ -24,6 +25,12 @@ def sine(frequency, amplitude, duration, step=20e-12, phase=0.3):
     return time, amplitude * np.sin(2 * math.pi * frequency * time + phase)
 
 
+def decaying(frequency, amplitude, time_constant, duration, step=20e-12):
+    """Sine whose amplitude falls as exp(-t / time_constant), as a dying oscillator rings."""
+    time, value = sine(frequency, amplitude, duration, step)
+    return time, value * np.exp(-time / time_constant)
+
+
 def growing(frequency, start_amplitude, final_amplitude, rate, duration, enable_at, step=20e-12):
     """Sine whose amplitude grows as exp(rate t) from the enable edge, then holds."""
     time = np.arange(0.0, duration, step)
@@ -36,12 +43,20 @@ def growing(frequency, start_amplitude, final_amplitude, rate, duration, enable_
     return time, value, enable
 
 
-def stepped(frequencies, hold, step=50e-12, amplitude=0.6):
-    """Phase-continuous sine that holds each frequency for hold seconds."""
+def stepped(frequencies, hold, step=50e-12, amplitude=0.6, decay=None):
+    """Phase-continuous sine that holds each frequency for hold seconds.
+
+    decay maps a segment index to (amplitude at its start, time constant), so that
+    segment rings down as a code whose loop gain has fallen below one.
+    """
     time = np.arange(0.0, hold * len(frequencies), step)
     index = np.minimum((time // hold).astype(int), len(frequencies) - 1)
     phase = 2 * math.pi * np.cumsum(np.asarray(frequencies)[index]) * step
-    return time, amplitude * np.sin(phase), index
+    envelope = np.full(len(time), amplitude)
+    for segment, (start_amplitude, time_constant) in (decay or {}).items():
+        inside = index == segment
+        envelope[inside] = start_amplitude * np.exp(-(time[inside] - segment * hold) / time_constant)
+    return time, envelope * np.sin(phase), index
 
 
 def bits(codes, high=1.2):
@@ -54,4 +69,7 @@ if __name__ == "__main__":
 
     time, value = sine(915e6, 0.45, 20e-9)
     target = write(Path(__file__).with_name("sine_915mhz.data"), {"time": time, "vd": value})
+    print(f"synthetic: wrote {target}")
+    time, value = decaying(915e6, 0.7, 100e-9, 40e-9)
+    target = write(Path(__file__).with_name("decaying_915mhz.data"), {"time": time, "vd": value})
     print(f"synthetic: wrote {target}")
