@@ -7,7 +7,7 @@ CONFIG := signoff/bullseyevco.toml
 RTL_BENCHES := band_search_tb band_search_fail_tb band_search_reset_tb
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all calibrate test pytest rtl rtl-test signoff review-runs r1-op r3-tank r9-varactor r10-timing clean
+.PHONY: all calibrate test pytest rtl rtl-test signoff review-runs r1-headroom r3-tank r9-varactor r6-divider corners r10-timing clean
 
 # run the benches' post steps with the project's own Python packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -48,20 +48,34 @@ build/rtl/%.pass: tests/rtl/%.sv tests/rtl/vco_model.sv rtl/band_search.sv
 signoff: rtl $(VENV)/ready
 	signoff run $(CONFIG)
 
-# design-review runs, outside signoff, recorded in doc/runs/
-review-runs: r1-op r3-tank r9-varactor
+# design-review runs and the crossed corners, outside CI, recorded in doc/runs/
+REVIEW := review/review.toml
+LOCKED_CORNERS := tt,ss_cold,ff_hot
+CROSSINGS := ff_hot_wcs,ss_cold_bcs,ff_hot_low,ss_hot,ff_cold
+JOBS ?= 8
 
-r1-op: $(VENV)/ready
-	$(PYTHON) -m bullseyevco.review r1 $(CORNERS:%=--corner %) --out doc/runs/r1_op.txt
+review-runs: r1-headroom r3-tank r9-varactor r6-divider
+
+r1-headroom: $(VENV)/ready
+	scripts/record.sh doc/runs/r1_headroom.txt -- $(REVIEW) r1_headroom --corner $(LOCKED_CORNERS),$(CROSSINGS) -j $(JOBS)
 
 r3-tank: $(VENV)/ready
-	$(PYTHON) -m bullseyevco.review r3 $(CORNERS:%=--corner %) --out doc/runs/r3_tank.txt
+	scripts/record.sh doc/runs/r3_tank.txt -- $(REVIEW) r3_tank --corner $(LOCKED_CORNERS),ff_hot_wcs,ss_cold_bcs -j $(JOBS)
 
 r9-varactor: $(VENV)/ready
-	$(PYTHON) -m bullseyevco.review r9 --corner ss_cold --out doc/runs/r9_varactor.txt
+	scripts/record.sh doc/runs/r9_varactor.txt -- $(REVIEW) r9_varactor --corner $(LOCKED_CORNERS) -j $(JOBS)
 
+r6-divider: $(VENV)/ready
+	scripts/record.sh doc/runs/r6_divider.txt -- $(REVIEW) divider --corner $(LOCKED_CORNERS),$(CROSSINGS) -j $(JOBS)
+
+# each block's shortest bench at every crossing of the MOS, passive, supply and temperature corners
+corners: rtl $(VENV)/ready
+	scripts/record.sh doc/runs/corners.txt -- $(REVIEW) bias_startup startup pushing band divider r1_headroom --corner $(CROSSINGS) -j $(JOBS)
+
+# one microsecond of the whole circuit, one corner at a time so the times are its own
 r10-timing: rtl $(VENV)/ready
-	$(PYTHON) -m bullseyevco.review r10 --corner tt --corner ss_cold --out doc/runs/r10_timing.txt
+	scripts/record.sh doc/runs/r10_timing.txt --timed -- $(REVIEW) r10_timing --corner tt
+	scripts/record.sh doc/runs/r10_timing.txt --timed --append -- $(REVIEW) r10_timing --corner ss_cold
 
 clean:
 	rm -rf build

@@ -20,7 +20,7 @@ module band_search (
   localparam logic [3:0] CODE_START  = 4'b1000;
 
   localparam logic [4:0] SETTLE_LAST = 5'd15;
-  localparam logic [4:0] PREP_LAST   = 5'd1;
+  localparam logic [4:0] PREP_LAST   = 5'd0;
   localparam logic [4:0] WINDOW_LAST = 5'd31;
   localparam logic [4:0] POST_LAST   = 5'd2;
   localparam logic [4:0] ACK_LAST    = 5'd3;

@@ -6,7 +6,7 @@ module band_search_tb;
   import vco_table::*;
 
   localparam int SEARCH_TIMEOUT = 400;
-  localparam int SEARCH_CYCLES  = 168;
+  localparam int SEARCH_CYCLES  = 164;
 
   logic       clk_ref   = 1'b0;
   logic       rst_n     = 1'b1;
