@@ -7,7 +7,7 @@ CONFIG := signoff/bullseyevco.toml
 RTL_BENCHES := band_search_tb band_search_fail_tb band_search_reset_tb
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all calibrate test pytest rtl rtl-test signoff review-runs r1-headroom r3-tank r9-varactor r6-divider corners r10-timing clean
+.PHONY: all calibrate test pytest rtl rtl-test signoff review-runs r1-headroom r3-tank r9-varactor r6-divider corners step-halving r10-timing clean
 
 # run the benches' post steps with the project's own Python packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -71,6 +71,11 @@ r6-divider: $(VENV)/ready
 # each block's shortest bench at every crossing of the MOS, passive, supply and temperature corners
 corners: rtl $(VENV)/ready
 	scripts/record.sh doc/runs/corners.txt -- $(REVIEW) bias_startup startup pushing band divider r1_headroom --corner $(CROSSINGS) -j $(JOBS)
+
+# band at tt with the time step halved, beside the benches' own step
+step-halving: $(VENV)/ready
+	scripts/record.sh doc/runs/step_halving.txt -- $(REVIEW) band --corner tt
+	scripts/record.sh doc/runs/step_halving.txt --append -- $(REVIEW) band --corner tt --at time_step=12.5p
 
 # one microsecond of the whole circuit, one corner at a time so the times are its own
 r10-timing: rtl $(VENV)/ready

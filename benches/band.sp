@@ -5,6 +5,10 @@ Band coverage at 0.6 V tune
 .include benches/startup_noise.spice
 .option method=trap reltol=2e-3
 
+* time step limit, halved by the step-halving run
+.param time_step=25p
+.csparam max_step={time_step}
+
 Vdd vdd 0 {vdd}
 Vdig vdig 0 {vdd}
 Ven en_in 0 pwl(0 0 20n 0 20.1n {vdd})
@@ -21,7 +25,7 @@ Xbench vdd vdig en_in tune_in b3_in b2_in b1_in b0_in outp outn div_out en b3 b2
 set wr_vecnames
 set wr_singlescale
 save v(outp) v(outn) v(b0) v(b1) v(b2) v(b3)
-tran 10p 1300n 0 25p
+tran 10p 1300n 0 $&max_step
 let vd = v(outp) - v(outn)
 wrdata band.data vd v(b0) v(b1) v(b2) v(b3)
 .endc
