@@ -4,6 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 HOST_PYTHON := $(shell command -v python3)
 CONFIG := signoff/bullseyevco.toml
+CONFIGS := $(CONFIG) signoff/crossings.toml
 RTL_BENCHES := band_search_tb band_search_fail_tb band_search_reset_tb
 CORNERS := tt ss_cold ff_hot
 
@@ -45,8 +46,9 @@ build/rtl/%.pass: tests/rtl/%.sv tests/rtl/vco_model.sv rtl/band_search.sv
 	vvp -n build/rtl/$*.vvp
 	touch $@
 
+# every configuration, each to its verdict, failing at the end if one failed
 signoff: rtl $(VENV)/ready
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # design-review runs and the crossed corners, outside CI, recorded in doc/runs/
 REVIEW := review/review.toml
