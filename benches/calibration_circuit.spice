@@ -52,3 +52,7 @@ Xclock_load clock_pin div_out vdig 0 sg13g2_inv_1
 
 * start from seeded noise, never from an initial condition
 Xnoise outp outn startup_noise
+
+* tip the divider out of its balanced state once the tank swings
+* The divider is symmetric, so a noiseless simulation could leave it balanced.
+Ikick 0 xosc.xdiv.master1_p pwl(0 0 200n 0 201n 2u 300n 2u 301n 0)
