@@ -8,7 +8,7 @@ CONFIGS := $(CONFIG) signoff/crossings.toml
 RTL_BENCHES := band_search_tb band_search_fail_tb band_search_reset_tb
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all calibrate test pytest rtl rtl-test signoff review-runs r1-headroom r3-tank r9-varactor r6-divider corners step-halving r10-timing clean
+.PHONY: all calibrate test pytest rtl rtl-test signoff layout layout-pictures review-runs r1-headroom r3-tank r9-varactor r6-divider corners step-halving r10-timing clean
 
 # run the benches' post steps with the project's own Python packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -45,6 +45,16 @@ build/rtl/%.pass: tests/rtl/%.sv tests/rtl/vco_model.sv rtl/band_search.sv
 	iverilog -g2012 -Wall -o build/rtl/$*.vvp rtl/band_search.sv tests/rtl/vco_model.sv $<
 	vvp -n build/rtl/$*.vvp
 	touch $@
+
+# draw the core, bank and varactor into build/layout with the kit's PCells
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	$(KLAYOUT) -r layout/draw.py
+
+# redraw and save the layout pictures in doc/
+layout-pictures:
+	$(KLAYOUT) -rd snapshot_folder=doc -r layout/draw.py
 
 # every configuration, each to its verdict, failing at the end if one failed
 signoff: rtl $(VENV)/ready
