@@ -40,9 +40,13 @@ CUTS = {
 }
 
 # typical sheet resistance (ohm/sq) and cut resistance (ohm), from the kit's ITF
-SHEET = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088,
+SHEET = {"GatPoly": 7.0, "Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088,
          "Metal5": 0.088, "TopMetal1": 0.018}
 CUT_OHMS = {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2}
+
+# share of a wire's end-to-end resistance when its load is spread evenly along it
+FED_AT_ONE_END = 1 / 3
+FED_AT_BOTH_ENDS = 1 / 12
 
 
 def snap(value):
@@ -116,11 +120,10 @@ class Block:
         text_shape = db.DText(text, db.DTrans(snap(box.center().x), snap(box.center().y)))
         self.cell.shapes(self.layer(metal, TEXT_PURPOSE)).insert(text_shape)
 
-    def wire_ohms(self, net, metal, length, width, parallel=1, spread=False):
-        """Add a wire to the tank tally. A spread wire hands its current out evenly
-        along its length, so it counts a third of its end-to-end resistance."""
+    def wire_ohms(self, net, metal, length, width, parallel=1, share=1.0):
+        """Add a wire to the tally, scaled by share for a load spread along it."""
         ohms = SHEET[metal] * length / width / parallel
-        self.tank[net] = self.tank.get(net, 0.0) + (ohms / 3 if spread else ohms)
+        self.tank[net] = self.tank.get(net, 0.0) + ohms * share
 
     def cut_ohms(self, net, counts, parallel=1):
         for cut, count in counts.items():
@@ -169,41 +172,52 @@ class Placed:
 
 # Transistor rows
 
-ROW_GAP = 0.60                # active to active between sub-devices
-BAR = (0.18, 0.60)            # poly bar beyond the active edge
-STRAP = (0.30, 0.60)          # Metal1 and Metal2 over the bar
-TRACKS = [(0.10, 1.50), (1.80, 3.20), (3.50, 4.90)]   # Metal2 over a 5 um finger
+ROW_GAP = 0.60     # active to active between sub-devices
+BAR_START = 0.18   # poly bar beyond the active edge
+STRAP_START = 0.30 # Metal1 and Metal2 over the bar
+CONTACT_PITCH = 0.34
 
 
-def gate_bar(block, device, above):
+def gate_zone(rows):
+    """Outer edge of the poly bar and of its strap, for this many contact rows."""
+    return 0.45 + (rows - 1) * CONTACT_PITCH + 0.08 + 0.07
+
+
+def tracks(finger):
+    """Three Metal2 tracks over a finger, bottom to top."""
+    height = snap((finger - 0.80) / 3)
+    return [(snap(0.10 + k * (height + 0.30)), snap(0.10 + k * (height + 0.30) + height)) for k in range(3)]
+
+
+def gate_bar(block, device, above, rows=1):
     """Join a sub-device's gate stripes with poly and contact them to Metal1."""
     active = device.active()
     gates = device.gates()
-    if above:
-        y1, y2 = active.top + BAR[0], active.top + BAR[1]
-        m1, m2 = active.top + STRAP[0], active.top + STRAP[1]
-    else:
-        y1, y2 = active.bottom - BAR[1], active.bottom - BAR[0]
-        m1, m2 = active.bottom - STRAP[1], active.bottom - STRAP[0]
-    block.box("GatPoly", gates[0].left - 0.10, y1, gates[-1].right + 0.10, y2)
-    centre = (m1 + m2) / 2
-    for gate in gates:
-        x = snap(gate.center().x - 0.08)
-        block.box("Cont", x, snap(centre - 0.08), x + 0.16, snap(centre - 0.08) + 0.16)
+    edge = gate_zone(rows)
+    sign = 1 if above else -1
+    base = active.top if above else active.bottom
+    block.box("GatPoly", gates[0].left - 0.10, base + sign * BAR_START, gates[-1].right + 0.10, base + sign * edge)
+    for row in range(rows):
+        centre = base + sign * (0.45 + row * CONTACT_PITCH)
+        for gate in gates:
+            x = snap(gate.center().x - 0.08)
+            block.box("Cont", x, snap(centre - 0.08), x + 0.16, snap(centre - 0.08) + 0.16)
     x1 = snap(gates[0].center().x - 0.08) - 0.05
     x2 = snap(gates[-1].center().x - 0.08) + 0.16 + 0.05
+    m1, m2 = sorted((base + sign * STRAP_START, base + sign * edge))
     block.box("Metal1", x1, m1, x2, m2)
     return x1, x2, m1, m2
 
 
-def mos_row(block, kind, y, slots, nets, reach=None):
+def mos_row(block, kind, y, slots, nets, reach=None, rows=1, sides=None):
     """Draw a row of sub-devices centred on x = 0 with their active bottom at y.
 
     slots lists (role, w, l, ng) with role "A", "B" or "dummy". A gates are joined
-    above the row and B gates below it, and a dummy is shorted to the source.
-    Metal2 tracks over the fingers carry B's drain, the source and A's drain,
-    bottom to top. reach widens a gate track to (x1, x2). Returns the Metal2
-    shapes as (net, box) and the row's outer x.
+    above the row and B gates below it, unless sides gives each role its own
+    (True for above), with rows of contacts, and a dummy is shorted to the source. Metal2 tracks over the fingers carry B's drain, the
+    source and A's drain, bottom to top. reach widens a gate track to (x1, x2).
+    Returns the Metal2 shapes as (net, box), the row's outer x, and the count of
+    Via1 cuts on each net's strips.
     """
     devices = [block.device(kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng)) for _, w, l, ng in slots]
     widths = [d.dbbox_per_layer(block.layer("Activ")).width() for d in devices]
@@ -215,42 +229,48 @@ def mos_row(block, kind, y, slots, nets, reach=None):
         x += width + ROW_GAP
     left = placed[0][1].active().left
     right = placed[-1][1].active().right
+    finger = placed[0][1].active().height()
     track_nets = [nets["B"][0], nets["source"], nets["A"][0]]
+    track_spans = tracks(finger)
 
     shapes = []
-    for net, (t1, t2) in zip(track_nets, TRACKS):
+    for net, (t1, t2) in zip(track_nets, track_spans):
         shapes.append((net, block.box("Metal2", left, y + t1, right, y + t2)))
 
-    # tie each strip to its own track
+    # tie each strip to its track, or to every track when they share a net
     vias = {}
     for role, device in placed:
         for index, strip in enumerate(device.strips()):
             net = nets["source"] if role == "dummy" or index % 2 == 0 else nets[role][0]
-            t1, t2 = TRACKS[track_nets.index(net)]
             centre = strip.center().x
-            block.box("Metal1", centre - 0.105, y + t1, centre + 0.105, y + t2)
-            count = block.cuts("Via1", db.DBox(centre - 0.095, y + t1 + 0.05, centre + 0.095, y + t2 - 0.05), 0.19, 0.29)
-            vias[net] = vias.get(net, 0) + count
+            for track_net, (t1, t2) in zip(track_nets, track_spans):
+                if track_net != net:
+                    continue
+                block.box("Metal1", centre - 0.105, y + t1, centre + 0.105, y + t2)
+                cut = db.DBox(centre - 0.095, y + t1 + 0.05, centre + 0.095, y + t2 - 0.05)
+                vias[net] = vias.get(net, 0) + block.cuts("Via1", cut, 0.19, 0.29)
 
     # join the gates
-    bars = {"A": [], "B": []}
+    sides = sides or {"A": (True,), "B": (False,)}
+    bars = {}
     for role, device in placed:
         if role == "dummy":
             x1, x2, m1, m2 = gate_bar(block, device, above=True)
             strips = device.strips()
             block.box("Metal1", strips[0].left, device.active().top - 0.20, strips[-1].right, m2)
-        else:
-            bars[role].append(gate_bar(block, device, above=(role == "A")))
-    for role in ("A", "B"):
-        x1 = min(b[0] for b in bars[role])
-        x2 = max(b[1] for b in bars[role])
+            continue
+        for above in sides[role]:
+            bars.setdefault((role, above), []).append(gate_bar(block, device, above=above, rows=rows))
+    for (role, above), group in sorted(bars.items()):
+        x1 = min(b[0] for b in group)
+        x2 = max(b[1] for b in group)
         if reach and role in reach:
             x1, x2 = min(x1, reach[role][0]), max(x2, reach[role][1])
-        m1, m2 = bars[role][0][2], bars[role][0][3]
+        m1, m2 = group[0][2], group[0][3]
         shapes.append((nets[role][1], block.box("Metal2", x1, m1, x2, m2)))
-        for b in bars[role]:
+        for b in group:
             block.cuts("Via1", db.DBox(b[0] + 0.05, m1 + 0.055, b[1] - 0.05, m2 - 0.055), 0.19, 0.29)
-    return shapes, left, right, placed, vias
+    return shapes, left, right, vias
 
 
 def tap_strip(block, kind, x1, x2, y):
@@ -337,7 +357,7 @@ def draw_core():
             (p_row2, lower, pmos, pmos_dummy, p_nets, "pmos"),
             (p_row1, upper, pmos, pmos_dummy, p_nets, "pmos")]:
         reach = {"A": (gatep_x[0], 0), "B": (0, gaten_x[1])} if kind == "pmos" else None
-        row, left, right, placed, row_vias = mos_row(block, kind, y, slots(order, device, dummy), nets, reach)
+        row, left, right, row_vias = mos_row(block, kind, y, slots(order, device, dummy), nets, reach)
         shapes += row
         for net, count in row_vias.items():
             vias[net] = vias.get(net, 0) + count
@@ -358,7 +378,7 @@ def draw_core():
     pattern = "SPNSPNSPNSPNS"
     pitch = 2 * span / len(pattern)
     width = 2.0
-    bottom = n_row2 - BAR[1]
+    bottom = n_row2 - gate_zone(1)
     columns = []
     for index, kind in enumerate(pattern):
         x1 = -span + (index + 0.5) * pitch - width / 2
@@ -370,8 +390,8 @@ def draw_core():
             columns.append(("outp", x1, x2, bottom, outp_bus[1]))
         else:
             columns.append(("outn", x1, x2, bottom, outn_bus[1]))
-    columns.append(("gatep", gatep_x[0], gatep_x[1], 10.0, p_row1 + 5.0 + STRAP[1]))
-    columns.append(("gaten", gaten_x[0], gaten_x[1], 10.0, p_row1 + 5.0 + STRAP[1]))
+    columns.append(("gatep", gatep_x[0], gatep_x[1], 10.0, p_row1 + 5.0 + gate_zone(1)))
+    columns.append(("gaten", gaten_x[0], gaten_x[1], 10.0, p_row1 + 5.0 + gate_zone(1)))
     for net, x1, x2, y1, y2 in columns:
         block.box("Metal3", x1, y1, x2, y2)
     strap_tracks(block, columns, shapes)
@@ -432,12 +452,139 @@ def draw_core():
     # tank wiring: bus, stacks, columns, drain tracks, cuts and strips
     for net, bus in (("outp", outp_bus), ("outn", outn_bus)):
         count = pattern.count("P")
-        block.wire_ohms(net, "TopMetal1", 2 * span, bus[1] - bus[0], spread=True)
+        block.wire_ohms(net, "TopMetal1", 2 * span, bus[1] - bus[0], share=FED_AT_ONE_END)
         block.cut_ohms(net, stacks[net], parallel=count)
-        block.wire_ohms(net, "Metal3", bus[1] - bottom, width, parallel=count, spread=True)
-        block.wire_ohms(net, "Metal2", 3 * pitch / 2, TRACKS[0][1] - TRACKS[0][0], parallel=4 * 2 * count, spread=True)
+        block.wire_ohms(net, "Metal3", bus[1] - bottom, width, parallel=count, share=FED_AT_ONE_END)
+        block.wire_ohms(net, "Metal2", 3 * pitch / 2, tracks(5.0)[0][1] - tracks(5.0)[0][0], parallel=4 * 2 * count, share=FED_AT_ONE_END)
         block.cut_ohms(net, {"Via1": vias[net]})
-        block.wire_ohms(net, "Metal1", 5.0, 0.16, parallel=vias[net] // 3, spread=True)
+        block.wire_ohms(net, "Metal1", 5.0, 0.16, parallel=vias[net] // 3, share=FED_AT_ONE_END)
+    return block
+
+
+# Varactors
+
+def resistor_ends(resistor):
+    """The two Metal1 heads of a placed rppd, bottom first."""
+    heads = sorted(resistor.shapes("Metal1"), key=lambda b: b.bottom)
+    return heads[0], heads[-1]
+
+
+def draw_var():
+    block = Block("vco_var")
+
+    # each varactor as four sub-devices in rows A, B, B, A, gates contacted at both ends
+    device = (150, 1.0, 15)
+    dummy = (20, 1.0, 2)
+    order = ["A", "B", "B", "A"]
+    nets = {"A": ("vtune", "gatep"), "B": ("vtune", "gaten"), "source": "vtune"}
+    contact_rows = 3
+    finger = device[0] / device[2]
+    zone = gate_zone(contact_rows)
+
+    # vertical plan, bottom up
+    vss_tap = 0.0
+    vbvar_bus = (2.0, 3.5)
+    vtune_bus = (4.5, 7.5)
+    well_bottom = 9.0
+    gap = zone + 0.6
+    taps_y = [well_bottom + 1.5]
+    rows_y = []
+    for _ in order:
+        rows_y.append(taps_y[-1] + 1.0 + gap)
+        taps_y.append(rows_y[-1] + finger + gap)
+    well_top = taps_y[-1] + 1.0 + 1.5
+
+    # rows
+    shapes = []
+    gate_tracks = []
+    for y, role in zip(rows_y, order):
+        slots = [("dummy",) + dummy, (role,) + device, (role,) + device, ("dummy",) + dummy]
+        row, left, right, _ = mos_row(block, "pmos", y, slots, nets, rows=contact_rows,
+                                      sides={role: (True, False)})
+        shapes += row
+        gate_tracks += [(net, box) for net, box in row if net != "vtune"]
+        block.box("pSD", left - 0.18, y - 0.30, right + 0.18, y + finger + 0.30)
+    half = snap(max(-left, right) + 0.5)
+
+    # well ties and the substrate tie
+    taps = [("vtune", tap_strip(block, "ntap1", -half, half, y)) for y in taps_y]
+    block.box("NWell", -half - 1.5, well_bottom, half + 1.5, well_top)
+    substrate = tap_strip(block, "ptap1", -half - 6.0, half + 6.0, vss_tap)
+
+    # vtune columns down to their bus
+    count = 7
+    pitch = 2 * half / count
+    width = 2.0
+    columns = []
+    for index in range(count):
+        x1 = -half + (index + 0.5) * pitch - width / 2
+        columns.append(("vtune", x1, x1 + width, vtune_bus[0], taps_y[-1] + 1.0))
+        block.box("Metal3", x1, vtune_bus[0], x1 + width, taps_y[-1] + 1.0)
+        block.via("Metal3", "Metal4", x1, vtune_bus[0], x1 + width, vtune_bus[1])
+    block.box("Metal4", -half, vtune_bus[0], half, vtune_bus[1])
+    strap_tracks(block, columns, shapes)
+    strap_taps(block, columns, taps)
+
+    # gate tracks up to a Metal5 strap over each row, between the vtune columns
+    stacks = 0
+    stack = {}
+    slots = [(x1 + width + 0.6, x1 + pitch - 0.6) for _, x1, _, _, _ in columns[:-1]]
+    for net, track in gate_tracks:
+        for x1, x2 in slots:
+            stack = block.via("Metal2", "Metal5", x1, track.bottom, x2, track.top)
+            stacks += net == "gatep"
+    straps = {}
+
+    # coupling capacitors, a column a side with their plates merged
+    mims = 3
+    mim = 70.0
+    spacing = 1.0
+    plate_gap = 8.0
+    height = mims * mim + (mims - 1) * spacing
+    mim_y = snap((vss_tap + well_top) / 2 - height / 2)
+    capacitor = block.device("cmim", w=f"{mim:g}u", l=f"{mim:g}u")
+    for side, tank in ((-1, "outp"), (1, "outn")):
+        x0 = -half - plate_gap - mim if side < 0 else half + plate_gap
+        plates = []
+        for k in range(mims):
+            plates.append(block.place(capacitor, x0, mim_y + k * (mim + spacing)).shapes("TopMetal1")[0])
+        # join the top plates across the gaps
+        for below, above in zip(plates, plates[1:]):
+            block.box("TopMetal1", below.left, below.top - 1.0, below.right, above.bottom + 1.0)
+        centre = (x0 + mim / 2, mim_y + height / 2)
+        block.label("TopMetal1", tank, centre[0] - 5.0, centre[1] - 5.0, centre[0] + 5.0, centre[1] + 5.0)
+
+    # one Metal5 strap a row, from its gate tracks into its own side's plates
+    for y, role in zip(rows_y, order):
+        net = nets[role][1]
+        inner = -half - plate_gap if net == "gatep" else half + plate_gap
+        outer = half if net == "gatep" else -half
+        straps[net] = block.box("Metal5", inner, y - zone, outer, y + finger + zone)
+
+    # gate bias resistors under the straps' ends, vbvar end down to its bus
+    resistor = block.device("rppd", w="1u", l="5.8u", b="0")
+    for side, row in ((-1, 0), (1, 1)):
+        x = side * (half + 3.0) - 0.5
+        placed = block.place(resistor, x, rows_y[row] + 2.0)
+        low, high = resistor_ends(placed)
+        block.via("Metal1", "Metal5", high.left, high.bottom, high.right, high.top + 0.2)
+        block.via("Metal1", "Metal4", low.left, low.bottom - 0.2, low.right, low.top)
+        block.box("Metal4", low.left, vbvar_bus[0], low.right, low.top)
+    block.box("Metal4", -half - 4.0, vbvar_bus[0], half + 4.0, vbvar_bus[1])
+
+    # ports
+    block.label("Metal4", "vtune", -2.0, vtune_bus[0], 2.0, vtune_bus[1])
+    block.label("Metal4", "vbvar", -2.0, vbvar_bus[0], 2.0, vbvar_bus[1])
+    block.label("Metal1", "vss", -2.0, substrate.bottom, 2.0, substrate.top)
+
+    # varactor branch: straps, stacks, gate tracks and poly
+    for net in ("gatep", "gaten"):
+        strap = straps[net].height()
+        block.wire_ohms(net, "Metal5", plate_gap, strap, parallel=2)
+        block.wire_ohms(net, "Metal5", 2 * half, strap, parallel=2, share=FED_AT_ONE_END)
+        block.cut_ohms(net, stack, parallel=stacks)
+        block.wire_ohms(net, "Metal2", pitch / 2, zone - STRAP_START, parallel=2 * stacks, share=FED_AT_ONE_END)
+        block.wire_ohms(net, "GatPoly", finger, device[1], parallel=4 * device[2], share=FED_AT_BOTH_ENDS)
     return block
 
 
@@ -462,7 +609,7 @@ def snapshot(path, folder):
 
 def main():
     folder = globals().get("snapshot_folder")
-    for draw in (draw_core,):
+    for draw in (draw_core, draw_var):
         path = draw().write()
         if folder:
             snapshot(path, folder)
