@@ -273,9 +273,9 @@ def mos_row(block, kind, y, slots, nets, reach=None, rows=1, sides=None):
     return shapes, left, right, vias
 
 
-def tap_strip(block, kind, x1, x2, y):
-    """A substrate or well tie, 1 um tall, from x1 to x2. Returns its Metal1."""
-    tap = block.place(block.device(kind, w=f"{x2 - x1:g}u", l="1u"), x1, y)
+def tap_strip(block, kind, x1, x2, y, length=1.0):
+    """A substrate or well tie from x1 to x2, 1 um tall unless told. Returns its Metal1."""
+    tap = block.place(block.device(kind, w=f"{snap(x2 - x1):g}u", l=f"{snap(length):g}u"), x1, y)
     metal = min(tap.shapes("Metal1"), key=lambda b: b.height())
     return metal
 
@@ -588,6 +588,322 @@ def draw_var():
     return block
 
 
+# Bank
+
+UNIT = 12.5                   # unit MIM side
+UNIT_PITCH = 14.3             # ladder row pitch
+BIT_SPINES = {3: -1.65, 2: -0.55, 1: 0.55, 0: 1.65}   # Metal4 bit lines on the axis
+STACK_X = (8.2, 10.7)         # Metal5-to-Metal2 stack beside the switch, each side
+TIE_X = 11.2                  # substrate tie strip beside the stack, each side
+MIM_X = 13.4                  # inner edge of each unit MIM
+SWITCH_BAR = (0.2, 1.7)       # switch drain and source bars beyond the active
+BUS_X = (28.0, 36.0)          # tank bus on TopMetal1, each side
+
+
+def switch_spine(bit):
+    """Centre of a bit's switch-node spine on the outp side, mirrored for outn."""
+    return -(3.0 + 1.4 * (3 - bit))
+
+
+def switch(block, y, dummy=False):
+    """A unit switch centred on the tank axis with its active bottom at y.
+
+    The drain strips meet in a Metal1 bar above the active and the source strips
+    in one below it, so each side leaves through a full bar of Via1 cuts rather
+    than a track over the short fingers. The gate stripes run on under the drain
+    bar to their own poly bar. Returns the drain, source and gate bars.
+    """
+    device = block.device("nmos", w="20u", l="0.13u", ng="8")
+    width = device.dbbox_per_layer(block.layer("Activ")).width()
+    placed = block.place(device, -width / 2, y)
+    active = placed.active()
+    strips = placed.strips()
+    gates = placed.gates()
+    top, bottom = active.top, active.bottom
+    drains, sources = strips[1::2], strips[0::2]
+    for strip in drains:
+        block.box("Metal1", strip.left, top - 0.1, strip.right, top + SWITCH_BAR[1])
+    for strip in sources:
+        block.box("Metal1", strip.left, bottom - SWITCH_BAR[1], strip.right, bottom + 0.1)
+    drain = block.box("Metal1", drains[0].left, top + SWITCH_BAR[0], drains[-1].right, top + SWITCH_BAR[1])
+    source = block.box("Metal1", sources[0].left, bottom - SWITCH_BAR[1], sources[-1].right, bottom - SWITCH_BAR[0])
+
+    # run the gates under the drain bar to a poly bar of their own
+    poly = top + SWITCH_BAR[1] + 0.25
+    for gate in gates:
+        block.box("GatPoly", gate.left, top, gate.right, poly)
+    block.box("GatPoly", gates[0].left - 0.10, poly, gates[-1].right + 0.10, poly + 0.42)
+    for gate in gates:
+        x = snap(gate.center().x - 0.08)
+        block.box("Cont", x, poly + 0.13, x + 0.16, poly + 0.29)
+    gate = block.box("Metal1", snap(gates[0].center().x - 0.08) - 0.05, poly + 0.06,
+                     snap(gates[-1].center().x - 0.08) + 0.21, poly + 0.36)
+    if dummy:
+        # short every terminal and take it to the ties at both sides
+        block.box("Metal1", source.left - 0.6, source.bottom, source.left - 0.2, gate.top)
+        block.box("Metal1", source.left - 0.6, source.bottom, source.left, source.top)
+        block.box("Metal1", source.left - 0.6, drain.bottom, drain.left, drain.top)
+        block.box("Metal1", source.left - 0.6, gate.bottom, gate.left, gate.top)
+        block.box("Metal1", -TIE_X - 0.5, source.bottom, source.left - 0.2, source.top)
+        block.box("Metal1", source.right, source.bottom, TIE_X + 0.5, source.top)
+        return drain, source, gate, 0
+    for bar in (drain, source):
+        cuts = block.cuts("Via1", bar.enlarged(-0.05, -0.05), 0.19, 0.29)
+    block.cuts("Via1", db.DBox(gate.left + 0.05, gate.bottom + 0.055, gate.right - 0.05, gate.top - 0.055), 0.19, 0.29)
+    return drain, source, gate, cuts
+
+
+def span(side, x1, x2):
+    """An x range given for the outn side, mirrored to the outp side when side < 0."""
+    return (-x2, -x1) if side < 0 else (x1, x2)
+
+
+def unit_mims(block, y, dummy=False):
+    """The unit's two MIMs, mirrored about the tank axis.
+
+    An active pair takes its top plates out to the tank buses and its bottom
+    plates in towards the switch. A dummy pair has each capacitor shorted, top
+    plate to bottom plate, onto the substrate tie strips, so LVS drops it and it
+    loads nothing.
+    """
+    capacitor = block.device("cmim", w=f"{UNIT:g}u", l=f"{UNIT:g}u")
+    tie = (TIE_X + 0.08, TIE_X + 0.92)
+    for side in (-1, 1):
+        placed = block.place(capacitor, span(side, MIM_X, MIM_X + UNIT)[0], y)
+        plate = placed.shapes("TopMetal1")[0]
+        if dummy:
+            inner = plate.left if side > 0 else -plate.right
+            x1, x2 = span(side, tie[0], MIM_X + 0.4)
+            block.box("Metal5", x1, y + 3.0, x2, y + 9.5)
+            x1, x2 = span(side, tie[0], inner + 0.1)
+            block.box("TopMetal1", x1, y + 3.0, x2, y + 9.5)
+            x1, x2 = span(side, tie[0] + 0.42, MIM_X - 0.5)
+            block.cuts("TopVia1", db.DBox(x1, y + 3.5, x2, y + 9.0), 0.42, 0.42)
+            x1, x2 = span(side, *tie)
+            block.via("Metal1", "Metal5", x1, y + 3.0, x2, y + 9.5)
+        else:
+            x1, x2 = span(side, STACK_X[0], MIM_X + 0.4)
+            block.box("Metal5", x1, y + 2.5, x2, y + 8.5)
+            outer = plate.right if side > 0 else -plate.left
+            x1, x2 = span(side, outer - 0.1, BUS_X[0])
+            block.box("TopMetal1", x1, y + 4.75, x2, y + 7.75)
+
+
+def inverter(block, x, y):
+    """A bit inverter with its gate on x and its supplies at the row's tie strips.
+
+    The NMOS sits 1.6 um above y, the PMOS above it in the well. Returns the
+    input pad and the output strap on Metal1.
+    """
+    nmos = block.device("nmos", w="1u", l="0.13u", ng="1")
+    pmos = block.device("pmos", w="2u", l="0.13u", ng="1")
+    low = block.place(nmos, x - 0.405, y + 1.6)
+    high = block.place(pmos, x - 0.405, y + 4.6)
+
+    # one gate, contacted to the left between the devices
+    block.box("GatPoly", x - 0.065, y + 2.7, x + 0.065, y + 4.5)
+    block.box("GatPoly", x - 1.1, y + 3.35, x + 0.065, y + 3.85)
+    block.box("Cont", x - 0.93, y + 3.52, x - 0.77, y + 3.68)
+    pad = block.box("Metal1", x - 1.1, y + 3.3, x - 0.6, y + 3.9)
+
+    # sources to the ties, drains joined
+    source, drain = low.strips()
+    block.box("Metal1", source.left, y + 0.5, source.right, source.top)
+    source, _ = high.strips()
+    block.box("Metal1", source.left, source.bottom, source.right, y + 7.8)
+    output = block.box("Metal1", drain.left, drain.bottom, drain.right, y + 6.6)
+    strap = block.box("Metal1", drain.left - 0.07, y + 3.1, drain.right + 0.07, y + 4.1)
+    return pad, strap
+
+
+def padding(block, side, inner, bottom):
+    """One side's fixed padding: an NMOS whose drain is an 87.3 um square of n+.
+
+    The square starts at inner from the tank axis and at bottom, with the
+    transistor on its far edge, gate and source on vss, inside a ring of
+    substrate ties. TopMetal1 fingers over the square join the tank bus.
+    Returns the ring's strips and the wiring figures for the tally.
+    """
+    square = 87.3
+    device = block.device("nmos", w="10u", l="0.13u", ng="1")
+    width = device.dbbox_per_layer(block.layer("Activ")).width()
+    centre = bottom + square / 2
+    x_square = -inner - square if side < 0 else inner
+    if side < 0:
+        placed = block.place(device, x_square - width, centre - 5.0)
+        source, _ = placed.strips()
+    else:
+        placed = block.place(device, x_square + square, centre - 5.0)
+        _, source = placed.strips()
+    block.box("Activ", x_square, bottom, x_square + square, bottom + square)
+
+    # contact the square on a 3 um grid
+    columns = [x_square + 1.5 + 3.0 * i for i in range(int(square / 3.0))]
+    for x in columns:
+        block.box("Metal1", x - 0.13, bottom + 0.2, x + 0.13, bottom + square - 0.2)
+        block.cuts("Cont", db.DBox(x - 0.08, bottom + 0.3, x + 0.08, bottom + square - 0.3), 0.16, 0.20)
+
+    # strap the columns on Metal2 and lift the straps into a TopMetal1 sheet
+    rows = 14
+    pitch = (square - 2.0) / rows
+    stacks = 0
+    for j in range(rows):
+        y = bottom + 1.0 + j * pitch + (pitch - 2.0) / 2
+        block.box("Metal2", x_square + 0.5, y, x_square + square - 0.5, y + 2.0)
+        for x in columns:
+            block.cuts("Via1", db.DBox(x - 0.095, y + 0.05, x + 0.095, y + 1.95), 0.19, 0.29)
+        for k in range(5):
+            x = x_square + 4.0 + k * (square - 12.0) / 4
+            stack = block.via("Metal2", "TopMetal1", x, y, x + 4.0, y + 2.0)
+            stacks += 1
+        # one TopMetal1 finger a strap, because a sheet this wide would need slits
+        block.box("TopMetal1", x_square, y - 1.0, x_square + square, y + 3.0)
+
+    # gate and source to the ring, contacted beyond the source strip, clear of the drain
+    gate = placed.gates()[0]
+    active = placed.active()
+    block.box("GatPoly", gate.left, gate.top - 0.1, gate.right, active.top + 1.2)
+    x = source.center().x + side * 0.4
+    x1, x2 = sorted((gate.center().x, x))
+    block.box("GatPoly", x1 - 0.2, active.top + 0.8, x2 + 0.2, active.top + 1.2)
+    block.box("Cont", x - 0.08, active.top + 0.92, x + 0.08, active.top + 1.08)
+    x1, x2 = sorted((x + side * 0.25, source.center().x))
+    block.box("Metal1", x1, active.top + 0.85, x2, active.top + 1.15)
+    block.box("Metal1", source.left, source.top - 0.2, source.right, active.top + 1.15)
+    far = side * (inner + square + width + 2.0)
+    block.box("Metal1", min(source.left, far), source.bottom, max(source.right, far), source.bottom + 2.0)
+
+    # ring of substrate ties
+    near = side * (inner - 2.0)
+    low, high = bottom - 3.0, bottom + square + 2.0
+    ring = [tap_strip(block, "ptap1", x - 0.5, x + 0.5, low, length=high + 1.0 - low) for x in (near, far)]
+    for y in (low, high):
+        strip = tap_strip(block, "ptap1", min(near, far) + 1.1, max(near, far) - 1.1, y)
+        block.box("Metal1", min(near, far) - 0.42, strip.bottom, max(near, far) + 0.42, strip.top)
+        ring.append(strip)
+    return ring, stack, stacks, rows
+
+
+def draw_bank():
+    block = Block("vco_bank")
+
+    # bits from the bottom row up, a dummy unit at each end; bit 0 sits on the centre
+    sequence = [None, 3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3, None]
+    resistor_length = {3: 10, 2: 20, 1: 40, 0: 80}
+    inverter_x = {3: -7.5, 2: -2.5, 1: 2.5, 0: 7.5}
+    top = len(sequence) * UNIT_PITCH
+    spine_bottom = -2.87
+    base = -100.0
+
+    # ladder rows
+    leads = []
+    spine_top = {}
+    for row, bit in enumerate(sequence):
+        y = row * UNIT_PITCH
+        unit_mims(block, y, dummy=bit is None)
+        drain, source, gate, cuts = switch(block, y + 4.2, dummy=bit is None)
+        if bit is None:
+            continue
+        block.box("Metal2", -STACK_X[1], y + 2.5, -2.6, y + 8.5)
+        block.box("Metal2", -2.6, drain.bottom, drain.right, drain.top)
+        block.box("Metal2", 2.6, y + 2.5, STACK_X[1], y + 8.5)
+        block.box("Metal2", source.left, source.bottom, 2.6, source.top)
+        block.box("Metal2", gate.left, gate.bottom, gate.right, gate.top)
+        leads.append((f"swp{bit}", db.DBox(-STACK_X[1], y + 2.5, -2.6, y + 8.5)))
+        leads.append((f"swn{bit}", db.DBox(2.6, y + 2.5, STACK_X[1], y + 8.5)))
+        for side in (-1, 1):
+            x1, x2 = span(side, *STACK_X)
+            stack = block.via("Metal2", "Metal5", x1, y + 2.5, x2, y + 8.5)
+        x = BIT_SPINES[bit]
+        block.via("Metal2", "Metal4", x - 0.3, gate.bottom, x + 0.3, gate.top)
+        spine_top[bit] = y + 8.5
+        lead = (drain, cuts)
+
+    # substrate tie strips beside the stacks
+    ties = []
+    for side in (-1, 1):
+        x1, _ = span(side, TIE_X, TIE_X + 1.0)
+        ties.append(tap_strip(block, "ptap1", x1, x1 + 1.0, -85.0, length=top + 85.0))
+
+    # switch-node spines on Metal3, each only as high as its own bit's top unit
+    columns = []
+    for bit in range(4):
+        x = switch_spine(bit)
+        for side, net in ((-1, f"swp{bit}"), (1, f"swn{bit}")):
+            x1, x2 = span(side, -x - 0.25, -x + 0.25)
+            columns.append((net, x1, x2, spine_bottom, spine_top[bit]))
+            block.box("Metal3", x1, spine_bottom, x2, spine_top[bit])
+    strap_tracks(block, columns, leads)
+
+    # switch-node bias resistors under the spines, bit 0 outermost
+    resistor_ends_y = {}
+    for bit, length in resistor_length.items():
+        x = switch_spine(bit)
+        for side in (-1, 1):
+            centre = x if side < 0 else -x
+            resistor = block.device("rppd", w="0.5u", l=f"{length}u", b="0")
+            placed = block.place(resistor, centre - 0.25, -3.0 - length)
+            low, high = resistor_ends(placed)
+            block.via("Metal1", "Metal3", high.left, high.bottom, high.right, high.top + 0.3)
+            block.via("Metal1", "Metal2", low.left, low.bottom - 0.3, low.right, low.top)
+            resistor_ends_y[bit] = (low.bottom - 0.3, low.top)
+
+    # inverters, supplies and the bias lines
+    block.box("NWell", -11.0, base + 3.6, 11.0, base + 10.1)
+    supply = tap_strip(block, "ntap1", -9.5, 9.5, base + 7.6)
+    substrate = tap_strip(block, "ptap1", -12.5, 12.5, base)
+    for tie in ties:
+        block.box("Metal1", tie.left, substrate.bottom, tie.right, tie.bottom + 1.0)
+    for bit, x in inverter_x.items():
+        pad, strap = inverter(block, x, base)
+        y1, y2 = resistor_ends_y[bit]
+        reach = -switch_spine(bit) + 0.25
+        x1, x2 = min(-reach, strap.left - 0.2), max(reach, strap.right + 0.2)
+        block.box("Metal2", x1, y1, x2, y2)
+        block.via("Metal1", "Metal3", strap.left, strap.bottom, strap.right, strap.top)
+        block.box("Metal3", strap.left, strap.bottom, strap.right, y2)
+        block.cuts("Via2", db.DBox(strap.left + 0.05, y1 + 0.05, strap.right - 0.05, y2 - 0.05), 0.19, 0.29)
+        block.via("Metal1", "Metal4", pad.left, pad.bottom, pad.right, pad.top)
+        spine = BIT_SPINES[bit]
+        jog = base + (14.0 if bit in (3, 0) else 12.5)
+        block.box("Metal4", spine - 0.3, jog, spine + 0.3, spine_top[3] + 1.5)
+        block.box("Metal4", min(spine - 0.3, pad.left), jog, max(spine + 0.3, pad.right), jog + 0.6)
+        block.box("Metal4", pad.left, pad.bottom, pad.right, jog + 0.6)
+        block.label("Metal4", f"b{bit}", spine - 0.3, 4.0, spine + 0.3, 6.0)
+
+    # fixed padding below the ladder, one square a side, under the tank buses
+    for side in (-1, 1):
+        ring, pad_stack, pad_stacks, pad_rows = padding(block, side, 16.5, base + 4.0)
+        for strip in ring[:2]:
+            block.box("Metal1", strip.left, substrate.bottom, strip.right, strip.bottom + 1.0)
+        block.box("Metal1", min(ring[0].left, -12.5), substrate.bottom, max(ring[0].right, 12.5), substrate.top)
+
+    # tank buses, down over the padding
+    for side, net in ((-1, "outp"), (1, "outn")):
+        x1, x2 = span(side, *BUS_X)
+        block.box("TopMetal1", x1, base + 4.0, x2, top)
+        block.label("TopMetal1", net, x1, top / 2 - 4.0, x2, top / 2 + 4.0)
+
+    # ports
+    block.label("Metal1", "vdd", -2.0, supply.bottom, 2.0, supply.top)
+    block.label("Metal1", "vss", -2.0, substrate.bottom, 2.0, substrate.top)
+
+    # tank wiring: the bus from its middle, then both sides of one unit's path to its switch
+    for net in ("outp", "outn"):
+        block.wire_ohms(net, "TopMetal1", (top - base) / 2, BUS_X[1] - BUS_X[0], parallel=2, share=FED_AT_ONE_END)
+    drain, cuts = lead
+    for _ in range(2):
+        block.wire_ohms("unit path", "TopMetal1", BUS_X[0] - MIM_X - UNIT, 3.0)
+        block.wire_ohms("unit path", "Metal5", MIM_X - STACK_X[1], 6.0)
+        block.cut_ohms("unit path", stack)
+        block.wire_ohms("unit path", "Metal2", STACK_X[1] - 2.6, 6.0)
+        block.wire_ohms("unit path", "Metal2", drain.width(), drain.height(), share=FED_AT_ONE_END)
+        block.cut_ohms("unit path", {"Via1": cuts})
+        block.wire_ohms("unit path", "Metal1", drain.width(), drain.height(), share=FED_AT_ONE_END)
+        block.wire_ohms("unit path", "Metal1", 2.5 + SWITCH_BAR[1], 0.16, parallel=4, share=FED_AT_ONE_END)
+    return block
+
+
 # Pictures
 
 def snapshot(path, folder):
@@ -609,7 +925,7 @@ def snapshot(path, folder):
 
 def main():
     folder = globals().get("snapshot_folder")
-    for draw in (draw_core, draw_var):
+    for draw in (draw_core, draw_bank, draw_var):
         path = draw().write()
         if folder:
             snapshot(path, folder)
