@@ -183,10 +183,10 @@ def gate_zone(rows):
     return 0.45 + (rows - 1) * CONTACT_PITCH + 0.08 + 0.07
 
 
-def tracks(finger):
-    """Three Metal2 tracks over a finger, bottom to top."""
-    height = snap((finger - 0.80) / 3)
-    return [(snap(0.10 + k * (height + 0.30)), snap(0.10 + k * (height + 0.30) + height)) for k in range(3)]
+def tracks(finger, count=3):
+    """Metal2 tracks over a finger, bottom to top."""
+    height = snap((finger - 0.20 - 0.30 * (count - 1)) / count)
+    return [(snap(0.10 + k * (height + 0.30)), snap(0.10 + k * (height + 0.30) + height)) for k in range(count)]
 
 
 def gate_bar(block, device, above, rows=1):
@@ -214,10 +214,12 @@ def mos_row(block, kind, y, slots, nets, reach=None, rows=1, sides=None):
 
     slots lists (role, w, l, ng) with role "A", "B" or "dummy". A gates are joined
     above the row and B gates below it, unless sides gives each role its own
-    (True for above), with rows of contacts, and a dummy is shorted to the source. Metal2 tracks over the fingers carry B's drain, the
-    source and A's drain, bottom to top. reach widens a gate track to (x1, x2).
-    Returns the Metal2 shapes as (net, box), the row's outer x, and the count of
-    Via1 cuts on each net's strips.
+    (True for above), with rows of contacts, and a dummy is shorted to the
+    source. Metal2 tracks over the fingers carry B's drain, the source and A's
+    drain, bottom to top, repeated on long fingers. reach widens a gate track
+    to (x1, x2).
+    Returns the Metal2 shapes as (net, box), the row's outer x, and for each net
+    the count of Via1 cuts on its strips and of the strips.
     """
     devices = [block.device(kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng)) for _, w, l, ng in slots]
     widths = [d.dbbox_per_layer(block.layer("Activ")).width() for d in devices]
@@ -230,8 +232,9 @@ def mos_row(block, kind, y, slots, nets, reach=None, rows=1, sides=None):
     left = placed[0][1].active().left
     right = placed[-1][1].active().right
     finger = placed[0][1].active().height()
-    track_nets = [nets["B"][0], nets["source"], nets["A"][0]]
-    track_spans = tracks(finger)
+    repeats = max(1, int(finger // 8))
+    track_nets = [nets["B"][0], nets["source"], nets["A"][0]] * repeats
+    track_spans = tracks(finger, len(track_nets))
 
     shapes = []
     for net, (t1, t2) in zip(track_nets, track_spans):
@@ -243,12 +246,14 @@ def mos_row(block, kind, y, slots, nets, reach=None, rows=1, sides=None):
         for index, strip in enumerate(device.strips()):
             net = nets["source"] if role == "dummy" or index % 2 == 0 else nets[role][0]
             centre = strip.center().x
+            count = vias.setdefault(net, [0, 0])
+            count[1] += 1
             for track_net, (t1, t2) in zip(track_nets, track_spans):
                 if track_net != net:
                     continue
                 block.box("Metal1", centre - 0.105, y + t1, centre + 0.105, y + t2)
                 cut = db.DBox(centre - 0.095, y + t1 + 0.05, centre + 0.095, y + t2 - 0.05)
-                vias[net] = vias.get(net, 0) + block.cuts("Via1", cut, 0.19, 0.29)
+                count[0] += block.cuts("Via1", cut, 0.19, 0.29)
 
     # join the gates
     sides = sides or {"A": (True,), "B": (False,)}
@@ -307,11 +312,13 @@ def strap_tracks(block, columns, shapes):
 def draw_core():
     block = Block("vco_core")
 
-    # each pair device as four equal sub-devices, ABBA over BAAB
-    nmos = (80, 0.2, 16)
-    pmos = (100, 0.13, 20)
-    nmos_dummy = (10, 0.2, 2)
-    pmos_dummy = (10, 0.13, 2)
+    # each pair device as four equal sub-devices, ABBA over BAAB, on 20 um fingers
+    # Wide fingers keep the extracted netlist short: every finger is a transistor there.
+    finger = 20.0
+    nmos = (80, 0.2, 4)
+    pmos = (100, 0.13, 5)
+    nmos_dummy = (finger, 0.2, 1)
+    pmos_dummy = (finger, 0.13, 1)
     upper = ["dummy", "A", "B", "B", "A", "dummy"]
     lower = ["dummy", "B", "A", "A", "B", "dummy"]
 
@@ -325,7 +332,7 @@ def draw_core():
     vbp_bus = (0.0, 1.5)
     vss_bus = (2.5, 5.5)
     tap_pitch = 1.0 + 1.2
-    row_pitch = 5.0 + 1.2
+    row_pitch = finger + 1.2
     n_tap0 = 7.0
     n_row2 = n_tap0 + tap_pitch
     n_tap1 = n_row2 + row_pitch
@@ -339,31 +346,36 @@ def draw_core():
     p_tap2 = p_row1 + row_pitch
     well_top = p_tap2 + 1.0 + 1.5
     vtail_bus = (well_top + 1.0, well_top + 4.0)
-    outn_bus = (vtail_bus[1] + 2.0, vtail_bus[1] + 8.0)
-    outp_bus = (outn_bus[1] + 2.0, outn_bus[1] + 8.0)
-
-    # gate collectors beside the array, one a side
-    half = 25.0
-    collector = 2.0
-    gatep_x = (-half - 3.0 - collector, -half - 3.0)
-    gaten_x = (half + 3.0, half + 3.0 + collector)
 
     # transistor rows
     shapes = []
     vias = {}
+    rows = []
     for y, order, device, dummy, nets, kind in [
             (n_row2, lower, nmos, nmos_dummy, n_nets, "nmos"),
             (n_row1, upper, nmos, nmos_dummy, n_nets, "nmos"),
             (p_row2, lower, pmos, pmos_dummy, p_nets, "pmos"),
             (p_row1, upper, pmos, pmos_dummy, p_nets, "pmos")]:
+        rows.append((y, slots(order, device, dummy), nets, kind))
+    half = snap(max(sum(0.3 + ng * (0.38 + l) for _, _, l, ng in row) + ROW_GAP * (len(row) - 1)
+                    for _, row, _, _ in rows) / 2 + 0.5)
+
+    # gate collectors beside the array, one a side
+    collector = 2.0
+    gatep_x = (-half - 3.0 - collector, -half - 3.0)
+    gaten_x = (half + 3.0, half + 3.0 + collector)
+
+    for y, row_slots, nets, kind in rows:
         reach = {"A": (gatep_x[0], 0), "B": (0, gaten_x[1])} if kind == "pmos" else None
-        row, left, right, row_vias = mos_row(block, kind, y, slots(order, device, dummy), nets, reach)
+        row, left, right, row_vias = mos_row(block, kind, y, row_slots, nets, reach)
         shapes += row
-        for net, count in row_vias.items():
-            vias[net] = vias.get(net, 0) + count
+        for net, (cuts, strips) in row_vias.items():
+            total = vias.setdefault(net, [0, 0])
+            total[0] += cuts
+            total[1] += strips
         if kind == "pmos":
             # one implant over the row, so neighbours leave no pSD gap
-            block.box("pSD", left - 0.18, y - 0.30, right + 0.18, y + 5.30)
+            block.box("pSD", left - 0.18, y - 0.30, right + 0.18, y + finger + 0.30)
     span = half
 
     # taps
@@ -374,10 +386,10 @@ def draw_core():
         taps.append(("vtail", tap_strip(block, "ntap1", -span, span, y)))
     block.box("NWell", -span - 1.5, well_bottom, span + 1.5, well_top)
 
-    # Metal3 columns: source, outp, outn, ... mirrored about the tank axis with outp and outn swapped
-    pattern = "SPNSPNSPNSPNS"
+    # Metal3 columns: outp on the left half and outn on the right, sources between
+    pattern = "SPPSNNS"
     pitch = 2 * span / len(pattern)
-    width = 2.0
+    width = min(2.0, pitch - 0.8)
     bottom = n_row2 - gate_zone(1)
     columns = []
     for index, kind in enumerate(pattern):
@@ -386,33 +398,43 @@ def draw_core():
         if kind == "S":
             columns.append(("vss", x1, x2, vss_bus[0], n_tap2 + 1.0))
             columns.append(("vtail", x1, x2, p_tap0, vtail_bus[1]))
-        elif kind == "P":
-            columns.append(("outp", x1, x2, bottom, outp_bus[1]))
         else:
-            columns.append(("outn", x1, x2, bottom, outn_bus[1]))
-    columns.append(("gatep", gatep_x[0], gatep_x[1], 10.0, p_row1 + 5.0 + gate_zone(1)))
-    columns.append(("gaten", gaten_x[0], gaten_x[1], 10.0, p_row1 + 5.0 + gate_zone(1)))
+            columns.append(("outp" if kind == "P" else "outn", x1, x2, bottom, well_top))
+    columns.append(("gatep", gatep_x[0], gatep_x[1], 10.0, p_row1 + finger + gate_zone(1)))
+    columns.append(("gaten", gaten_x[0], gaten_x[1], 10.0, p_row1 + finger + gate_zone(1)))
     for net, x1, x2, y1, y2 in columns:
         block.box("Metal3", x1, y1, x2, y2)
     strap_tracks(block, columns, shapes)
     strap_taps(block, columns, taps)
 
-    # buses
+    # source buses on Metal4 below and above the array
     block.box("Metal4", -span, vss_bus[0], span, vss_bus[1])
     block.box("Metal4", -span, vtail_bus[0], span, vtail_bus[1])
-    stacks = {"outp": None, "outn": None}
     for net, x1, x2, y1, y2 in columns:
         if net == "vss":
             block.via("Metal3", "Metal4", x1, vss_bus[0], x2, vss_bus[1])
         elif net == "vtail":
             block.via("Metal3", "Metal4", x1, vtail_bus[0], x2, vtail_bus[1])
-        elif net in stacks:
-            bus = outp_bus if net == "outp" else outn_bus
-            stacks[net] = block.via("Metal3", "TopMetal1", x1, bus[0], x2, bus[1])
+
+    # tank buses on TopMetal1 over each half, fed from their columns all the way up
+    straps = {"outn": (vtail_bus[1] + 1.5, vtail_bus[1] + 4.5), "outp": (vtail_bus[1] + 6.0, vtail_bus[1] + 9.0)}
+    bus_top = straps["outp"][1] + 1.0
+    buses = {"outp": (-span, -0.85), "outn": (0.85, span)}
+    for net, (x1, x2) in buses.items():
+        block.box("TopMetal1", x1, bottom, x2, bus_top)
+    stacks = {}
+    lifts = 0
+    for net, x1, x2, y1, y2 in columns:
+        if net not in buses:
+            continue
+        for y, _, _, _ in rows:
+            for k in range(4):
+                stacks[net] = block.via("Metal3", "TopMetal1", x1, y + 1.0 + 5.0 * k, x2, y + 3.0 + 5.0 * k)
+                lifts += net == "outp"
 
     # coupling capacitors, mirrored, bottom plates on the far drain
     mim = 44.0
-    mim_y = 3.0
+    mim_y = p_tap1 + 1.0 - mim / 2
     mim_right = gatep_x[0] - 3.6
     capacitor = block.device("cmim", w=f"{mim:g}u", l=f"{mim:g}u")
     tab = (p_tap1 - 0.5, p_tap1 + 2.5)
@@ -420,17 +442,15 @@ def draw_core():
         x0 = mim_right - mim if side < 0 else -mim_right
         block.place(capacitor, x0, mim_y)
         inner = x0 + mim if side < 0 else x0
-        outer = x0 if side < 0 else x0 + mim
         block.box("TopMetal1", inner, tab[0], gate_x[1] if side < 0 else gate_x[0], tab[1])
         block.via("Metal3", "TopMetal1", gate_x[0], tab[0], gate_x[1], tab[1])
-        strap = (inner + side * 8.0, inner + side * 2.0)
-        block.box("Metal5", strap[0], mim_y + mim, strap[1], outp_bus[1] if plate_net == "outp" else outn_bus[1])
-        bus = outp_bus if plate_net == "outp" else outn_bus
-        block.via("Metal5", "TopMetal1", strap[0], bus[0], strap[1], bus[1])
 
-    # tank buses, each from its own capacitor strap across the array
-    block.box("TopMetal1", mim_right - 8.0, outn_bus[0], span, outn_bus[1])
-    block.box("TopMetal1", -span, outp_bus[0], -mim_right + 8.0, outp_bus[1])
+        # bottom plate up and across, under the near bus, into the far one
+        y1, y2 = straps[plate_net]
+        x1, x2 = buses[plate_net]
+        block.box("Metal5", inner + side * 8.0, mim_y + mim, inner + side * 2.0, y2)
+        block.box("Metal5", inner + side * 8.0, y1, x2 if side < 0 else x1, y2)
+        block.via("Metal5", "TopMetal1", x1 + 0.5, y1, x2 - 0.5, y2)
 
     # gate bias resistors, under each collector, vbp end on the bus
     resistor = block.device("rppd", w="0.5u", l="9.5u", b="0")
@@ -443,21 +463,24 @@ def draw_core():
     block.box("Metal4", gatep_x[0], vbp_bus[0], gaten_x[1], vbp_bus[1])
 
     # ports
-    block.label("TopMetal1", "outp", -span, outp_bus[0], -span + 6.0, outp_bus[1])
-    block.label("TopMetal1", "outn", span - 6.0, outn_bus[0], span, outn_bus[1])
+    block.label("TopMetal1", "outp", buses["outp"][0], bus_top - 4.0, buses["outp"][1], bus_top)
+    block.label("TopMetal1", "outn", buses["outn"][0], bus_top - 4.0, buses["outn"][1], bus_top)
     block.label("Metal4", "vtail", -2.0, vtail_bus[0], 2.0, vtail_bus[1])
     block.label("Metal4", "vss", -2.0, vss_bus[0], 2.0, vss_bus[1])
     block.label("Metal4", "vbp", -2.0, vbp_bus[0], 2.0, vbp_bus[1])
 
-    # tank wiring: bus, stacks, columns, drain tracks, cuts and strips
-    for net, bus in (("outp", outp_bus), ("outn", outn_bus)):
-        count = pattern.count("P")
-        block.wire_ohms(net, "TopMetal1", 2 * span, bus[1] - bus[0], share=FED_AT_ONE_END)
-        block.cut_ohms(net, stacks[net], parallel=count)
-        block.wire_ohms(net, "Metal3", bus[1] - bottom, width, parallel=count, share=FED_AT_ONE_END)
-        block.wire_ohms(net, "Metal2", 3 * pitch / 2, tracks(5.0)[0][1] - tracks(5.0)[0][0], parallel=4 * 2 * count, share=FED_AT_ONE_END)
-        block.cut_ohms(net, {"Via1": vias[net]})
-        block.wire_ohms(net, "Metal1", 5.0, 0.16, parallel=vias[net] // 3, share=FED_AT_ONE_END)
+    # tank wiring: bus from its top, lifts, columns, drain tracks, cuts and strips
+    track = tracks(finger, 6)[0]
+    for net in ("outp", "outn"):
+        x1, x2 = buses[net]
+        cuts, strips = vias[net]
+        block.wire_ohms(net, "TopMetal1", bus_top - bottom, x2 - x1, share=FED_AT_ONE_END)
+        block.cut_ohms(net, stacks[net], parallel=lifts)
+        block.wire_ohms(net, "Metal3", 2.5, width, parallel=lifts, share=FED_AT_ONE_END)
+        block.wire_ohms(net, "Metal2", pitch, track[1] - track[0], parallel=len(rows) * 2 * 2,
+                        share=FED_AT_ONE_END)
+        block.cut_ohms(net, {"Via1": cuts})
+        block.wire_ohms(net, "Metal1", finger / 2, 0.16, parallel=strips, share=FED_AT_ONE_END)
     return block
 
 
@@ -472,9 +495,10 @@ def resistor_ends(resistor):
 def draw_var():
     block = Block("vco_var")
 
-    # each varactor as four sub-devices in rows A, B, B, A, gates contacted at both ends
-    device = (150, 1.0, 15)
-    dummy = (20, 1.0, 2)
+    # each varactor as two sub-devices in rows A, B, B, A, on 20 um fingers contacted
+    # at both ends; wide fingers keep the extracted netlist short
+    device = (300, 1.0, 15)
+    dummy = (20, 1.0, 1)
     order = ["A", "B", "B", "A"]
     nets = {"A": ("vtune", "gatep"), "B": ("vtune", "gaten"), "source": "vtune"}
     contact_rows = 3
@@ -498,7 +522,7 @@ def draw_var():
     shapes = []
     gate_tracks = []
     for y, role in zip(rows_y, order):
-        slots = [("dummy",) + dummy, (role,) + device, (role,) + device, ("dummy",) + dummy]
+        slots = [("dummy",) + dummy, (role,) + device, ("dummy",) + dummy]
         row, left, right, _ = mos_row(block, "pmos", y, slots, nets, rows=contact_rows,
                                       sides={role: (True, False)})
         shapes += row
@@ -512,7 +536,7 @@ def draw_var():
     substrate = tap_strip(block, "ptap1", -half - 6.0, half + 6.0, vss_tap)
 
     # vtune columns down to their bus
-    count = 7
+    count = 4
     pitch = 2 * half / count
     width = 2.0
     columns = []
@@ -584,7 +608,7 @@ def draw_var():
         block.wire_ohms(net, "Metal5", 2 * half, strap, parallel=2, share=FED_AT_ONE_END)
         block.cut_ohms(net, stack, parallel=stacks)
         block.wire_ohms(net, "Metal2", pitch / 2, zone - STRAP_START, parallel=2 * stacks, share=FED_AT_ONE_END)
-        block.wire_ohms(net, "GatPoly", finger, device[1], parallel=4 * device[2], share=FED_AT_BOTH_ENDS)
+        block.wire_ohms(net, "GatPoly", finger, device[1], parallel=2 * device[2], share=FED_AT_BOTH_ENDS)
     return block
 
 
@@ -605,15 +629,16 @@ def switch_spine(bit):
     return -(3.0 + 1.4 * (3 - bit))
 
 
-def switch(block, y, dummy=False):
+def switch(block, y):
     """A unit switch centred on the tank axis with its active bottom at y.
 
     The drain strips meet in a Metal1 bar above the active and the source strips
-    in one below it, so each side leaves through a full bar of Via1 cuts rather
-    than a track over the short fingers. The gate stripes run on under the drain
-    bar to their own poly bar. Returns the drain, source and gate bars.
+    in one below it. A Metal2 finger over each strip, cut down along its length,
+    halves the strip's resistance on the way to its bar. The gate stripes run on
+    under the drain bar to their own poly bar. Returns the drain, source and gate
+    bars and the count of Via1 cuts on one side's strips and bar.
     """
-    device = block.device("nmos", w="20u", l="0.13u", ng="8")
+    device = block.device("nmos", w="20u", l="0.13u", ng="4")
     width = device.dbbox_per_layer(block.layer("Activ")).width()
     placed = block.place(device, -width / 2, y)
     active = placed.active()
@@ -621,12 +646,18 @@ def switch(block, y, dummy=False):
     gates = placed.gates()
     top, bottom = active.top, active.bottom
     drains, sources = strips[1::2], strips[0::2]
-    for strip in drains:
-        block.box("Metal1", strip.left, top - 0.1, strip.right, top + SWITCH_BAR[1])
-    for strip in sources:
-        block.box("Metal1", strip.left, bottom - SWITCH_BAR[1], strip.right, bottom + 0.1)
-    drain = block.box("Metal1", drains[0].left, top + SWITCH_BAR[0], drains[-1].right, top + SWITCH_BAR[1])
-    source = block.box("Metal1", sources[0].left, bottom - SWITCH_BAR[1], sources[-1].right, bottom - SWITCH_BAR[0])
+    drain = block.box("Metal1", strips[0].left, top + SWITCH_BAR[0], strips[-1].right, top + SWITCH_BAR[1])
+    source = block.box("Metal1", strips[0].left, bottom - SWITCH_BAR[1], strips[-1].right, bottom - SWITCH_BAR[0])
+    cuts = block.cuts("Via1", drain.enlarged(-0.05, -0.05), 0.19, 0.29)
+    block.cuts("Via1", source.enlarged(-0.05, -0.05), 0.19, 0.29)
+    for group, bar in ((drains, drain), (sources, source)):
+        for strip in group:
+            x = strip.center().x
+            y1, y2 = (bottom + 0.1, bar.top) if bar is drain else (bar.bottom, top - 0.1)
+            block.box("Metal1", x - 0.105, min(y1, bottom), x + 0.105, max(y2, top))
+            block.box("Metal2", x - 0.125, y1, x + 0.125, y2)
+            count = block.cuts("Via1", db.DBox(x - 0.095, bottom + 0.15, x + 0.095, top - 0.15), 0.19, 0.29)
+            cuts += count if bar is drain else 0
 
     # run the gates under the drain bar to a poly bar of their own
     poly = top + SWITCH_BAR[1] + 0.25
@@ -638,17 +669,6 @@ def switch(block, y, dummy=False):
         block.box("Cont", x, poly + 0.13, x + 0.16, poly + 0.29)
     gate = block.box("Metal1", snap(gates[0].center().x - 0.08) - 0.05, poly + 0.06,
                      snap(gates[-1].center().x - 0.08) + 0.21, poly + 0.36)
-    if dummy:
-        # short every terminal and take it to the ties at both sides
-        block.box("Metal1", source.left - 0.6, source.bottom, source.left - 0.2, gate.top)
-        block.box("Metal1", source.left - 0.6, source.bottom, source.left, source.top)
-        block.box("Metal1", source.left - 0.6, drain.bottom, drain.left, drain.top)
-        block.box("Metal1", source.left - 0.6, gate.bottom, gate.left, gate.top)
-        block.box("Metal1", -TIE_X - 0.5, source.bottom, source.left - 0.2, source.top)
-        block.box("Metal1", source.right, source.bottom, TIE_X + 0.5, source.top)
-        return drain, source, gate, 0
-    for bar in (drain, source):
-        cuts = block.cuts("Via1", bar.enlarged(-0.05, -0.05), 0.19, 0.29)
     block.cuts("Via1", db.DBox(gate.left + 0.05, gate.bottom + 0.055, gate.right - 0.05, gate.top - 0.055), 0.19, 0.29)
     return drain, source, gate, cuts
 
@@ -683,7 +703,7 @@ def unit_mims(block, y, dummy=False):
             block.via("Metal1", "Metal5", x1, y + 3.0, x2, y + 9.5)
         else:
             x1, x2 = span(side, STACK_X[0], MIM_X + 0.4)
-            block.box("Metal5", x1, y + 2.5, x2, y + 8.5)
+            block.box("Metal5", x1, y + 0.9, x2, y + 9.3)
             outer = plate.right if side > 0 else -plate.left
             x1, x2 = span(side, outer - 0.1, BUS_X[0])
             block.box("TopMetal1", x1, y + 4.75, x2, y + 7.75)
@@ -801,23 +821,24 @@ def draw_bank():
     for row, bit in enumerate(sequence):
         y = row * UNIT_PITCH
         unit_mims(block, y, dummy=bit is None)
-        drain, source, gate, cuts = switch(block, y + 4.2, dummy=bit is None)
         if bit is None:
             continue
-        block.box("Metal2", -STACK_X[1], y + 2.5, -2.6, y + 8.5)
+        drain, source, gate, cuts = switch(block, y + 2.6)
+        low, high = source.bottom, drain.top
+        block.box("Metal2", -STACK_X[1], low, -2.6, high)
         block.box("Metal2", -2.6, drain.bottom, drain.right, drain.top)
-        block.box("Metal2", 2.6, y + 2.5, STACK_X[1], y + 8.5)
+        block.box("Metal2", 2.6, low, STACK_X[1], high)
         block.box("Metal2", source.left, source.bottom, 2.6, source.top)
-        block.box("Metal2", gate.left, gate.bottom, gate.right, gate.top)
-        leads.append((f"swp{bit}", db.DBox(-STACK_X[1], y + 2.5, -2.6, y + 8.5)))
-        leads.append((f"swn{bit}", db.DBox(2.6, y + 2.5, STACK_X[1], y + 8.5)))
+        block.box("Metal2", -2.0, gate.bottom, 2.0, gate.top)
+        leads.append((f"swp{bit}", db.DBox(-STACK_X[1], low, -2.6, high)))
+        leads.append((f"swn{bit}", db.DBox(2.6, low, STACK_X[1], high)))
         for side in (-1, 1):
             x1, x2 = span(side, *STACK_X)
-            stack = block.via("Metal2", "Metal5", x1, y + 2.5, x2, y + 8.5)
+            stack = block.via("Metal2", "Metal5", x1, low, x2, high)
         x = BIT_SPINES[bit]
         block.via("Metal2", "Metal4", x - 0.3, gate.bottom, x + 0.3, gate.top)
-        spine_top[bit] = y + 8.5
-        lead = (drain, cuts)
+        spine_top[bit] = high
+        lead = (drain, cuts, low, high)
 
     # substrate tie strips beside the stacks
     ties = []
@@ -891,16 +912,15 @@ def draw_bank():
     # tank wiring: the bus from its middle, then both sides of one unit's path to its switch
     for net in ("outp", "outn"):
         block.wire_ohms(net, "TopMetal1", (top - base) / 2, BUS_X[1] - BUS_X[0], parallel=2, share=FED_AT_ONE_END)
-    drain, cuts = lead
+    drain, cuts, low, high = lead
     for _ in range(2):
         block.wire_ohms("unit path", "TopMetal1", BUS_X[0] - MIM_X - UNIT, 3.0)
-        block.wire_ohms("unit path", "Metal5", MIM_X - STACK_X[1], 6.0)
+        block.wire_ohms("unit path", "Metal5", MIM_X - STACK_X[1], high - low)
         block.cut_ohms("unit path", stack)
-        block.wire_ohms("unit path", "Metal2", STACK_X[1] - 2.6, 6.0)
+        block.wire_ohms("unit path", "Metal2", STACK_X[1] - 2.6, high - low)
         block.wire_ohms("unit path", "Metal2", drain.width(), drain.height(), share=FED_AT_ONE_END)
         block.cut_ohms("unit path", {"Via1": cuts})
-        block.wire_ohms("unit path", "Metal1", drain.width(), drain.height(), share=FED_AT_ONE_END)
-        block.wire_ohms("unit path", "Metal1", 2.5 + SWITCH_BAR[1], 0.16, parallel=4, share=FED_AT_ONE_END)
+        block.wire_ohms("unit path", "Metal2", 5.0, 0.25, parallel=2, share=FED_AT_ONE_END)
     return block
 
 
