@@ -54,7 +54,7 @@ def snap(value):
 
 
 class Block:
-    """One top cell in its own layout, and a tally of its tank wiring."""
+    """One top cell in its own layout, and a tally of its wiring resistance."""
 
     def __init__(self, name):
         self.name = name
@@ -63,7 +63,7 @@ class Block:
         self.layout.technology_name = "sg13g2"
         self.cell = self.layout.create_cell(name)
         self.library = db.Library.library_by_name("SG13_dev")
-        self.tank = {}
+        self.wiring = {}
         print(f"{name}: drawing")
 
     def layer(self, name, purpose=None):
@@ -123,11 +123,11 @@ class Block:
     def wire_ohms(self, net, metal, length, width, parallel=1, share=1.0):
         """Add a wire to the tally, scaled by share for a load spread along it."""
         ohms = SHEET[metal] * length / width / parallel
-        self.tank[net] = self.tank.get(net, 0.0) + ohms * share
+        self.wiring[net] = self.wiring.get(net, 0.0) + ohms * share
 
     def cut_ohms(self, net, counts, parallel=1):
         for cut, count in counts.items():
-            self.tank[net] = self.tank.get(net, 0.0) + CUT_OHMS[cut] / count / parallel
+            self.wiring[net] = self.wiring.get(net, 0.0) + CUT_OHMS[cut] / count / parallel
 
     def write(self):
         os.makedirs(OUTPUT, exist_ok=True)
@@ -136,8 +136,8 @@ class Block:
         bbox = self.cell.dbbox()
         print(f"{self.name}: {bbox.width():.1f} x {bbox.height():.1f} um, "
               f"{bbox.width() * bbox.height():.0f} um2, written to {path}")
-        for net in sorted(self.tank):
-            print(f"{self.name}: tank wiring estimate, {net}: {self.tank[net]:.3f} ohm")
+        for net in sorted(self.wiring):
+            print(f"{self.name}: wiring estimate, {net}: {self.wiring[net]:.3f} ohm")
         return path
 
 
@@ -307,6 +307,12 @@ def strap_tracks(block, columns, shapes):
                 block.cuts("Via2", db.DBox(left + 0.05, box.bottom + 0.05, right - 0.05, box.top - 0.05), 0.19, 0.29)
 
 
+def resistor_ends(resistor):
+    """The two Metal1 heads of a placed rppd, bottom first."""
+    heads = sorted(resistor.shapes("Metal1"), key=lambda b: b.bottom)
+    return heads[0], heads[-1]
+
+
 # Core
 
 def draw_core():
@@ -376,24 +382,23 @@ def draw_core():
         if kind == "pmos":
             # one implant over the row, so neighbours leave no pSD gap
             block.box("pSD", left - 0.18, y - 0.30, right + 0.18, y + finger + 0.30)
-    span = half
 
     # taps
     taps = []
     for y in (n_tap0, n_tap1, n_tap2):
-        taps.append(("vss", tap_strip(block, "ptap1", -span, span, y)))
+        taps.append(("vss", tap_strip(block, "ptap1", -half, half, y)))
     for y in (p_tap0, p_tap1, p_tap2):
-        taps.append(("vtail", tap_strip(block, "ntap1", -span, span, y)))
-    block.box("NWell", -span - 1.5, well_bottom, span + 1.5, well_top)
+        taps.append(("vtail", tap_strip(block, "ntap1", -half, half, y)))
+    block.box("NWell", -half - 1.5, well_bottom, half + 1.5, well_top)
 
     # Metal3 columns: outp on the left half and outn on the right, sources between
     pattern = "SPPSNNS"
-    pitch = 2 * span / len(pattern)
+    pitch = 2 * half / len(pattern)
     width = min(2.0, pitch - 0.8)
     bottom = n_row2 - gate_zone(1)
     columns = []
     for index, kind in enumerate(pattern):
-        x1 = -span + (index + 0.5) * pitch - width / 2
+        x1 = -half + (index + 0.5) * pitch - width / 2
         x2 = x1 + width
         if kind == "S":
             columns.append(("vss", x1, x2, vss_bus[0], n_tap2 + 1.0))
@@ -408,8 +413,8 @@ def draw_core():
     strap_taps(block, columns, taps)
 
     # source buses on Metal4 below and above the array
-    block.box("Metal4", -span, vss_bus[0], span, vss_bus[1])
-    block.box("Metal4", -span, vtail_bus[0], span, vtail_bus[1])
+    block.box("Metal4", -half, vss_bus[0], half, vss_bus[1])
+    block.box("Metal4", -half, vtail_bus[0], half, vtail_bus[1])
     for net, x1, x2, y1, y2 in columns:
         if net == "vss":
             block.via("Metal3", "Metal4", x1, vss_bus[0], x2, vss_bus[1])
@@ -419,7 +424,7 @@ def draw_core():
     # tank buses on TopMetal1 over each half, fed from their columns all the way up
     straps = {"outn": (vtail_bus[1] + 1.5, vtail_bus[1] + 4.5), "outp": (vtail_bus[1] + 6.0, vtail_bus[1] + 9.0)}
     bus_top = straps["outp"][1] + 1.0
-    buses = {"outp": (-span, -0.85), "outn": (0.85, span)}
+    buses = {"outp": (-half, -0.85), "outn": (0.85, half)}
     for net, (x1, x2) in buses.items():
         block.box("TopMetal1", x1, bottom, x2, bus_top)
     stacks = {}
@@ -455,11 +460,10 @@ def draw_core():
     # gate bias resistors, under each collector, vbp end on the bus
     resistor = block.device("rppd", w="0.5u", l="9.5u", b="0")
     for gate_x in (gatep_x, gaten_x):
-        x = (gate_x[0] + gate_x[1]) / 2 - 0.25
-        body = 1.0
-        block.place(resistor, x, body)
-        block.via("Metal1", "Metal3", x + 0.02, body + 9.63, x + 0.48, body + 10.13)
-        block.via("Metal1", "Metal4", x + 0.02, body - 0.63, x + 0.48, body - 0.13)
+        placed = block.place(resistor, (gate_x[0] + gate_x[1]) / 2 - 0.25, 1.0)
+        low, high = resistor_ends(placed)
+        block.via("Metal1", "Metal3", high.left, high.bottom, high.right, high.top + 0.2)
+        block.via("Metal1", "Metal4", low.left, low.bottom - 0.2, low.right, low.top)
     block.box("Metal4", gatep_x[0], vbp_bus[0], gaten_x[1], vbp_bus[1])
 
     # ports
@@ -485,12 +489,6 @@ def draw_core():
 
 
 # Varactors
-
-def resistor_ends(resistor):
-    """The two Metal1 heads of a placed rppd, bottom first."""
-    heads = sorted(resistor.shapes("Metal1"), key=lambda b: b.bottom)
-    return heads[0], heads[-1]
-
 
 def draw_var():
     block = Block("vco_var")
