@@ -60,8 +60,31 @@ First stage did not divide
    it.
 
 Symmetric divider never started
-   With no noise or mismatch a perfectly symmetric CML divider stays balanced. One
-   master load in each stage is 3 % longer.
+   With no noise or mismatch a perfectly symmetric CML divider stays balanced.
+   The first fix made one master load in each stage 3 % longer, which put an
+   asymmetry into the product for the simulator's sake. The loads are equal now,
+   and the benches tip the divider with a 2 uA, 100 ns current into one latch
+   node once the tank swings.
+
+Divider clock bias did not settle
+   A clock common mode set by a mirrored current into rppd from vdd left the
+   clock gates near vdd while disabled, and the tank's common-mode rise at
+   enable pushed them higher still. 100 ns after enable the first stage counted
+   27 edges for 16 at tt and 80 at ff_hot (divider bench). The gates now sit at
+   the V_GS of a replica that carries no current while disabled.
+
+Shared clock pair starved the hold pair
+   Each stage now shares one tail and one clock pair between its two latches.
+   With equal track and hold pairs the first stage stayed balanced at ff_hot and
+   ff_hot_low at 0.45 Vpp, 800 MHz, and the second stage free-ran near 1.2 GHz,
+   because the hold pair got only half of the clock device's current. The hold
+   pairs are twice the track pairs now and take two thirds of it, and the stage
+   divides from 0.3 Vpp at every corner and crossing.
+
+Slow output driver pulled the duty cycle
+   A long-channel driver (1/0.5 and 0.5/0.5), used for slower edges, put its
+   threshold low against the amplifier's 0.37-1.32 V output at ff_hot, and the
+   duty cycle fell to 0.45-0.47. A 3/0.5 PMOS brings it to 0.48-0.51.
 
 Second stage followed the first at ff_hot
    DC-coupled, the second stage's clock pair had 0.09 V of V_DS. The second stage
