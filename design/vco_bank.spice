@@ -1,17 +1,13 @@
 * Switched-capacitor bank
 
-* One unit: MIM, NMOS switch, MIM across the tank. The switch nodes sit at
-* ground when on and are pulled to vdd through rppd when off, so the swing on
-* them never forward-biases a junction or turns the switch back on.
-.subckt vco_bank_unit outp outn on off vss
+* One unit: MIM, NMOS switch, MIM across the tank. The switch nodes come out
+* so that the units of one bit share a single bias pair.
+.subckt vco_bank_unit outp outn on swp swn vss
 * 12.5/12.5: 116 fF differential on, 7 fF off, LSB about 110 fF
 XCp outp swp cap_cmim w=12.5u l=12.5u
 XCn outn swn cap_cmim w=12.5u l=12.5u
 * 20/0.13: 20 ohm on, unit Q above 60 at 915 MHz
 XMsw swp on swn vss sg13_lv_nmos w=20u l=0.13u ng=8
-* 0.5/80: 42 kohm, keeps the off-state tank loss above 90 kohm a unit
-XRp swp off vss rppd w=0.5u l=80u
-XRn swn off vss rppd w=0.5u l=80u
 .ends vco_bank_unit
 
 .subckt vco_bank outp outn b3 b2 b1 b0 vdd vss
@@ -28,32 +24,53 @@ XMi1p off1 b1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMi0n off0 b0 vss vss sg13_lv_nmos w=1u l=0.13u
 XMi0p off0 b0 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* fixed padding, two halves with opposite plates on each side for symmetry
-* 33.6/33.6 x 2: 3.4 pF differential, sets code 0 near 964 MHz at tt
-XCpad1 outp outn cap_cmim w=33.6u l=33.6u
-XCpad2 outn outp cap_cmim w=33.6u l=33.6u
+* fixed padding
+* The padding is n+ junction, not MIM. Its capacitance rises at ss and falls
+* at ff, against the core, and it does not follow the MIM corner. Each side is
+* drawn as an NMOS with an 87 x 87 um drain (gate, source and bulk on vss), so
+* that the kit's MOS corner reaches the junction. Ring it with substrate ties,
+* because the model holds no substrate resistance.
+* 7621 um2 drain: 3.4 pF differential at the oscillating swing, code 0 near
+* 962 MHz at tt
+XDp outp vss vss vss sg13_lv_nmos w=10u l=0.13u ad=7621p pd=349u as=3.4p ps=20.7u
+XDn outn vss vss vss sg13_lv_nmos w=10u l=0.13u ad=7621p pd=349u as=3.4p ps=20.7u
 
 * bit 3: eight units, each its own instance so mismatch draws per unit
-Xu3a outp outn b3 off3 vss vco_bank_unit
-Xu3b outp outn b3 off3 vss vco_bank_unit
-Xu3c outp outn b3 off3 vss vco_bank_unit
-Xu3d outp outn b3 off3 vss vco_bank_unit
-Xu3e outp outn b3 off3 vss vco_bank_unit
-Xu3f outp outn b3 off3 vss vco_bank_unit
-Xu3g outp outn b3 off3 vss vco_bank_unit
-Xu3h outp outn b3 off3 vss vco_bank_unit
+* Off, the switch nodes sit at vdd through rppd, so the swing on them never
+* forward-biases a junction or turns a switch back on. On, they sit at ground.
+* 0.5/10: 5.2 kohm, one eighth of a unit's 42 kohm for the same 11 ns
+* time constant and the same off-state loss
+XR3p swp3 off3 vss rppd w=0.5u l=10u
+XR3n swn3 off3 vss rppd w=0.5u l=10u
+Xu3a outp outn b3 swp3 swn3 vss vco_bank_unit
+Xu3b outp outn b3 swp3 swn3 vss vco_bank_unit
+Xu3c outp outn b3 swp3 swn3 vss vco_bank_unit
+Xu3d outp outn b3 swp3 swn3 vss vco_bank_unit
+Xu3e outp outn b3 swp3 swn3 vss vco_bank_unit
+Xu3f outp outn b3 swp3 swn3 vss vco_bank_unit
+Xu3g outp outn b3 swp3 swn3 vss vco_bank_unit
+Xu3h outp outn b3 swp3 swn3 vss vco_bank_unit
 
 * bit 2: four units
-Xu2a outp outn b2 off2 vss vco_bank_unit
-Xu2b outp outn b2 off2 vss vco_bank_unit
-Xu2c outp outn b2 off2 vss vco_bank_unit
-Xu2d outp outn b2 off2 vss vco_bank_unit
+* 0.5/20: 10.4 kohm, 42 kohm a unit
+XR2p swp2 off2 vss rppd w=0.5u l=20u
+XR2n swn2 off2 vss rppd w=0.5u l=20u
+Xu2a outp outn b2 swp2 swn2 vss vco_bank_unit
+Xu2b outp outn b2 swp2 swn2 vss vco_bank_unit
+Xu2c outp outn b2 swp2 swn2 vss vco_bank_unit
+Xu2d outp outn b2 swp2 swn2 vss vco_bank_unit
 
 * bit 1: two units
-Xu1a outp outn b1 off1 vss vco_bank_unit
-Xu1b outp outn b1 off1 vss vco_bank_unit
+* 0.5/40: 21 kohm, 42 kohm a unit
+XR1p swp1 off1 vss rppd w=0.5u l=40u
+XR1n swn1 off1 vss rppd w=0.5u l=40u
+Xu1a outp outn b1 swp1 swn1 vss vco_bank_unit
+Xu1b outp outn b1 swp1 swn1 vss vco_bank_unit
 
 * bit 0: one unit
-Xu0a outp outn b0 off0 vss vco_bank_unit
+* 0.5/80: 42 kohm, keeps the off-state tank loss above 90 kohm a unit
+XR0p swp0 off0 vss rppd w=0.5u l=80u
+XR0n swn0 off0 vss rppd w=0.5u l=80u
+Xu0a outp outn b0 swp0 swn0 vss vco_bank_unit
 
 .ends vco_bank
