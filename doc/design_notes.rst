@@ -51,6 +51,30 @@ vbvar follows the supply
    (see the results table), and a cascoded multiplier whose start-up also drives
    the cascode gate is the planned fix.
 
+Tank
+----
+
+Band slid with the MIM corner
+   Half of the tank at code 0 was a 3.4 pF MIM padding, and the MIM corner is
+   independent of the MOS corner. At ff, 1.32 V, 85 C with cap wcs the band
+   topped out at 926.3 MHz, and at ss, 1.08 V, -40 C with cap bcs it bottomed
+   out at 912.3 MHz (band bench). The padding is now n+ junction, drawn as the
+   drain of an NMOS so that the MOS corner reaches it. Its capacitance rises at
+   ss and falls at ff, against the core's large-signal capacitance, and code 0
+   now stays within 954.8-964.5 MHz over the three corners and the three
+   crossings (band bench, schematic).
+
+Varactor range short at ff
+   The first R9 run read the varactor before its gate bias had settled. Settled,
+   it gave 0.75 and 0.74 pF at ff_hot against 0.78 and 0.70. The coupling went
+   from 14.7 to 22 pF a side, and the R9 deck now runs 300 ns.
+
+Code 0 read high at ss_cold
+   With 22 pF of coupling behind 2 kohm, the varactor gates took about 55 ns to
+   follow vbvar's overshoot after enable, so the band bench read code 0 about
+   1.7 MHz high and the largest step was 10.33 MHz. A 1.5 kohm bias brought it
+   to 9.28 MHz.
+
 Divider
 -------
 
