@@ -8,7 +8,7 @@ CONFIGS := $(CONFIG) signoff/crossings.toml
 RTL_BENCHES := band_search_tb band_search_fail_tb band_search_reset_tb
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all calibrate test pytest rtl rtl-test signoff layout layout-pictures review-runs r1-headroom r3-tank r9-varactor r6-divider corners step-halving r10-timing clean
+.PHONY: all calibrate test pytest rtl rtl-test signoff layout extracted layout-pictures review-runs r1-headroom r3-tank r9-varactor r6-divider corners step-halving r10-timing clean
 
 # run the benches' post steps with the project's own Python packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -51,6 +51,15 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout:
 	$(KLAYOUT) -r layout/draw.py
+
+# extract the drawn blocks with Magic through signoff, then merge each device's fingers
+DRAWN := vco_core vco_bank vco_var
+
+extracted: layout $(VENV)/ready
+	for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell && \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice -o build/merged/$$cell.spice || exit 1; \
+	done
 
 # redraw and save the layout pictures in doc/
 layout-pictures:
