@@ -34,8 +34,8 @@ Xstartup ptat_gate ref_line shift vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xlevel_shift shift shift vgs vss sg13_lv_nmos w=16u l=2u ng=2
 * 32/2: follower at 20 uA, long to keep DIBL out of the reference
 Xfollower ref_line shift ref_top vss sg13_lv_nmos w=32u l=2u ng=4
-* 0.5/36.8 um: 18.8 kohm, 20 uA reference (sets the tail current)
-Xref_resistor ref_top ref_gnd vss rppd w=0.5u l=36.8u b=0
+* 0.5/36.6 um: 18.7 kohm, 20 uA reference (sets the tail current)
+Xref_resistor ref_top ref_gnd vss rppd w=0.5u l=36.6u b=0
 * 18/1: reference diode, wide enough to leave the follower in saturation at ss_cold
 Xref_diode ref_line ref_line vdd vdd sg13_lv_pmos w=18u l=1u ng=3
 
@@ -91,24 +91,24 @@ Xdivider_source ibias_div ref_line vdd vdd sg13_lv_pmos w=51u l=0.5u ng=17
 * follower. V0 is the reference current into Xv0_resistor.
 * 36/2: 20 uA into v0, long because v0 is close to the supply at 1.08 V
 Xv0_source v0 ref_line vdd vdd sg13_lv_pmos w=36u l=2u ng=3
-* 0.5/80.6 um: 41.1 kohm, V0 = 0.64 V; adjust V0 here
-Xv0_resistor v0 vss vss rppd w=0.5u l=80.6u b=0
+* 0.5/80.1 um: 40.8 kohm, V0 = 0.64 V; adjust V0 here
+Xv0_resistor v0 vss vss rppd w=0.5u l=80.1u b=0
 * 20/1: varactor replica, weak inversion at 4.6 uA
 Xvaractor_replica sense vbvar v0 v0 sg13_lv_pmos w=20u l=1u ng=2
 * 1/1: 4.6 uA sink, about a fifth of the line
 Xsense_sink sense line_gate vss vss sg13_lv_nmos w=1u l=1u ng=1
-* 16/0.5: follower, low V_GS so the replica keeps 65-80 mV of V_SD
+* 32/0.5: follower, low V_GS so the replica keeps 65-80 mV of V_SD
 * (enough in weak inversion)
-Xvbvar_follower vdd sense vbvar vss sg13_lv_nmos w=16u l=0.5u ng=4
+Xvbvar_follower vdd sense vbvar vss sg13_lv_nmos w=32u l=0.5u ng=8
 
 * Derive vbp from vbvar
 * vbp tracks the PMOS threshold as vbvar does, at 0.45 of it, which keeps the
 * core PMOS just in saturation. The divider is also the follower's load, and
-* 28 uA lets vbvar pull down the charge that the core PMOS gates push into
-* vbp when the tail turns on.
-* 0.5/8.7 um: 4.6 kohm
-Xvbp_top vbvar vbp vss rppd w=0.5u l=8.7u b=0
-* 0.5/7.1 um: 3.7 kohm
-Xvbp_bottom vbp vss vss rppd w=0.5u l=7.1u b=0
+* its 56 uA pulls vbvar back down after the core PMOS gates push charge into
+* vbp as the tail turns on.
+* 1/8.7 um: 2.3 kohm
+Xvbp_top vbvar vbp vss rppd w=1u l=8.7u b=0
+* 1/7.1 um: 1.9 kohm
+Xvbp_bottom vbp vss vss rppd w=1u l=7.1u b=0
 
 .ends vco_tail
