@@ -22,6 +22,8 @@ SWING_VPP = 0.8
 SETTLE_SHARE = 0.5
 # a loop gain of 0.99 loses about 5 % of its swing in 15 ns
 SWING_DROP = 0.02
+# ten cycles of the oscillation, so its ripple averages out of the tail current
+TAIL_WINDOW = 10e-9
 
 
 def report(message):
@@ -270,18 +272,25 @@ def bias_startup(directory):
     time = data["time"]
     current = column(data, "i(vsense)", path)
     edge = enable_edge(time, column(data, "v(en)", path))
-    average = _moving_average(time, np.abs(current), 2e-9)
-    figure("t_settle_ns", settle_time(time, average, edge, 0.10) * 1e9)
-    figure("i_tail_ma", float(np.mean(average[time > time[-1] - 20e-9])) * 1e3)
+    average = np.abs(_centred_average(time, current, TAIL_WINDOW))
+    keep = time <= time[-1] - TAIL_WINDOW / 2
+    figure("t_settle_ns", settle_time(time[keep], average[keep], edge, 0.10) * 1e9)
+    figure("i_tail_ma", float(np.mean(average[keep & (time > time[-1] - 20e-9)])) * 1e3)
 
 
-def _moving_average(time, value, width):
-    """Mean of value over the preceding width seconds, at each sample."""
+def _centred_average(time, value, width):
+    """Mean of value over width seconds centred on each sample, shortened at the ends.
+
+    The signed current is averaged, not its magnitude, because the core draws its
+    current in pulses at twice the oscillation frequency and the pulses can swing
+    the current negative.
+    """
     area = np.concatenate(([0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))))
-    back = np.interp(time - width, time, area, left=0.0)
-    span = np.minimum(time - time[0], width)
+    low = np.maximum(time - width / 2, time[0])
+    high = np.minimum(time + width / 2, time[-1])
+    span = high - low
     span[span == 0] = np.inf
-    return (area - back) / span
+    return (np.interp(high, time, area) - np.interp(low, time, area)) / span
 
 
 BENCHES = {

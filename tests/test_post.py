@@ -283,3 +283,38 @@ def test_power_needs_oscillation(tmp_path, capsys):
     code, _, error = run("power", tmp_path, capsys)
     assert code == 1
     assert "not running" in error
+
+
+def write_bias_startup(directory, milliamps, time_constant, ripple, sign=-1.0):
+    """Tail current rising from enable at 20 ns, with a ripple at twice 915 MHz."""
+    time = np.arange(0.0, 400e-9, 10e-12)
+    enable = np.where(time < 20e-9, 0.0, 1.2)
+    rise = np.where(time < 20e-9, 0.0, 1.0 - np.exp(-(time - 20e-9) / time_constant))
+    current = 1e-3 * milliamps * rise * (1.0 + ripple * np.sin(2 * math.pi * 1.83e9 * time))
+    synthetic.write(directory / "bias_startup.data", {"time": time, "i(vsense)": sign * current, "v(en)": enable})
+    return time_constant * math.log(10) * 1e9
+
+
+# a ripple larger than the current, which swings it negative, leaves the figures alone
+@pytest.mark.parametrize("sign", [-1.0, 1.0])
+@pytest.mark.parametrize("ripple", [0.0, 1.5])
+def test_bias_startup_settling(tmp_path, capsys, sign, ripple):
+    expected = write_bias_startup(tmp_path, 3.1, 20e-9, ripple, sign)
+    code, figures, _ = run("bias_startup", tmp_path, capsys)
+    assert code == 0
+    assert figures["t_settle_ns"] == pytest.approx(expected, abs=3.0)
+    assert figures["i_tail_ma"] == pytest.approx(3.1, rel=0.01)
+
+
+def test_bias_startup_slower_reference(tmp_path, capsys):
+    expected = write_bias_startup(tmp_path, 2.4, 40e-9, 1.0)
+    code, figures, _ = run("bias_startup", tmp_path, capsys)
+    assert code == 0
+    assert figures["t_settle_ns"] == pytest.approx(expected, abs=3.0)
+    assert figures["i_tail_ma"] == pytest.approx(2.4, rel=0.01)
+
+
+def test_bias_startup_fails_on_missing_file(tmp_path, capsys):
+    code, _, error = run("bias_startup", tmp_path, capsys)
+    assert code == 1
+    assert "bias_startup.data: missing" in error
