@@ -124,10 +124,14 @@ def startup(directory):
 
 
 def code_frequencies(time, diff, code):
-    """Frequency of each code segment, in MHz, keyed by code."""
+    """Frequency of each code segment, in MHz, keyed by code.
+
+    A code that appears more than once is read from its last segment, which sits
+    furthest from the start-up.
+    """
     result = {}
-    for start, stop, value in segments(time, code):
-        if stop - start < 40e-9:
+    for start, stop, value in reversed(segments(time, code)):
+        if stop - start < 40e-9 or int(value) in result:
             continue
         result[int(value)] = segment_frequency(time, diff, start, stop) / 1e6
     return result

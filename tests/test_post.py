@@ -146,6 +146,18 @@ def test_steady_case_gives_its_frequency():
     assert megahertz == pytest.approx(915.0, abs=0.05)
 
 
+# code 0 is read from its return at the end, not from the start-up hold
+def test_band_reads_a_repeated_code_last(tmp_path, capsys):
+    megahertz = list(band_frequencies()) + [band_frequencies()[0] - 2.0]
+    megahertz[0] += 5.0
+    write_band(tmp_path, megahertz)
+    code, figures, _ = run("band", tmp_path, capsys)
+    assert code == 0
+    assert figures["f_top_mhz"] == pytest.approx(960.0, abs=0.05)
+    assert figures["f_bottom_mhz"] == pytest.approx(megahertz[15], abs=0.05)
+    assert figures["step_max_mhz"] == pytest.approx(megahertz[1] - megahertz[2], abs=0.05)
+
+
 def test_band_fails_on_missing_code(tmp_path, capsys):
     write_band(tmp_path, band_frequencies()[:15])
     code, _, error = run("band", tmp_path, capsys)
