@@ -47,9 +47,10 @@ vbvar follows the supply
    vbvar moves 8-10 mV for 50 mV of vdd, against 5 mV designed, because the
    beta-multiplier current moves about 2 % per 50 mV and reaches V0 through
    uncascoded copies. A cascode on the multiplier slowed its start-up past
-   100 ns at ss_cold, so it was removed. The pushing bench still meets its limit
-   (see the results table), and a cascoded multiplier whose start-up also drives
-   the cascode gate is the planned fix.
+   100 ns at ss_cold, so it was removed at first. With the wider varactor
+   coupling this put pushing at ff_hot_low to 32 MHz/V (pushing bench). The
+   rebuilt bias cascodes the multiplier's wide device and holds vbvar with a
+   loop around its replica, and vbvar now moves 4.4-5.1 mV for 50 mV of vdd.
 
 Tank
 ----
@@ -74,6 +75,41 @@ Code 0 read high at ss_cold
    follow vbvar's overshoot after enable, so the band bench read code 0 about
    1.7 MHz high and the largest step was 10.33 MHz. A 1.5 kohm bias brought it
    to 9.28 MHz.
+
+Bias block rebuilt with fewer devices
+   The first bias block held 76 of the whole circuit's 190 transistors, and a
+   run with it replaced by ideal sources (a cost probe) was 37 % faster. It is
+   now 31 transistors: the reference opens its own ground on en, one start-up
+   device replaces the boost, ready flag and clamp, and the trim moved into the
+   NMOS sinks under the master.
+
+Node named gnd
+   ngspice treats a node called gnd as ground, which silently shorted the
+   switched reference ground. It is called ref_gnd.
+
+Sinks followed the supply
+   Plain NMOS sinks at the master node gained 10 % over 0.24 V of supply (DIBL
+   at L = 1 um). The line and the sinks are self-cascodes now, their top devices
+   16 times stronger than the bottom ones.
+
+Start-up device leaked
+   Gated from the master node, the start-up device leaked at ff_hot (V_GS
+   0.28 V) and the reference rose 12.8 % with the supply. It is gated from the
+   reference line now and is off at every corner once running.
+
+vbvar bumped at start-up
+   When the tail turns on, the core PMOS gates push charge into vbp and on into
+   vbvar, which the follower cannot pull down. A vtail pull-down sourced into V0
+   made it worse and was removed, and a 56 uA vbp divider brought the recovery
+   from 175 ns to 120-140 ns. A replica in triode at the ff corners had made
+   vbvar creep for 170 ns until the follower was widened.
+
+Bias start-up read the filter
+   The bias_startup bench averaged the magnitude of the tail current over 2 ns,
+   so the second-harmonic current of the core, which swings the current
+   negative, read as a current that had not settled, and a larger vtail filter
+   looked like a slow start-up (100-115 ns at ff_hot_wcs with 7.4 pF). The
+   figure is now the 10 ns centred average of the signed current.
 
 Divider
 -------
@@ -121,6 +157,33 @@ Too little swing at the clock gates
 
 No division below 0.6 Vpp at ff_hot
    The latch loop gain fell to 1.9. The hold pair is now twice the track pair.
+
+Layout
+------
+
+Fingers multiplied the netlist
+   Magic writes every finger as its own transistor, so the first core with 5 um
+   fingers extracted as about 300 devices against 4 in the schematic, and one
+   varactor run took 12.5 minutes. The blocks are drawn on 20 um fingers (5 um
+   in the bank switches), and layout/merge_fingers.py merges each device's
+   parallel fingers back into one before simulation (80 core fingers become 4
+   devices). Parallel units of one bank bit merge too, which keeps the
+   mismatch of their sum, since the kit scales it with the total area.
+
+Padding shorted to vss
+   The padding NMOS's gate-contact metal overlapped its drain strip. The gate
+   is contacted beyond the source strip now.
+
+Varactor top plates apart
+   The 70 um cmim PCell insets its TopMetal1 by 0.35 um, while the 44 um one
+   overhangs by 0.05 um, so fills measured from the MIM edge missed the plates.
+   The script reads the plate from the placed cell.
+
+Top bank switch cut off, and the bank's DNL
+   The b3 bit line stopped below the top unit's gate strap, so LVS split that
+   switch off. Switch-node spines that ran the whole ladder gave bit 0 as much
+   wiring as bit 3 and a DNL of 0.14 LSB. Each spine now ends at its own bit's
+   top unit (0.075-0.088 LSB, extracted).
 
 Band search
 -----------
