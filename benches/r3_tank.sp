@@ -3,7 +3,7 @@ Tank capacitance by type at 915 MHz
 * The probes sit at the tank's mean level while it oscillates (0.35 V), not
 * at the 0.55 V rest point, because the junction padding follows that level.
 .option method=gear
-.param level=0.35 wire=400f lo_load=60f
+.param level=0.35 wire=60f lo_load=60f route=0.2
 
 * bias from the real tail
 Vdd vdd 0 {vdd}
@@ -34,6 +34,13 @@ Vdiv_p div_p 0 dc {level} ac 0.5
 Vdiv_n div_n 0 dc {level} ac -0.5
 Xdiv div_p div_n en ibias_div vdd 0 div_out vco_div4
 
+* coil with the route estimate of vco_osc, for the tank's loss
+Vcoil_p coil_p 0 dc {level} ac 0.5
+Vcoil_n coil_n 0 dc {level} ac -0.5
+Rroute_p coil_p coil_route_p {route}
+Rroute_n coil_n coil_route_n {route}
+Xcoil coil_route_p coil_route_n coil_4n
+
 * wire estimate of vco_osc and the LO buffer load of the benches
 Vwire_p wire_p 0 dc {level} ac 0.5
 Vwire_n wire_n 0 dc {level} ac -0.5
@@ -46,9 +53,16 @@ Cload_n load_n 0 {lo_load}
 
 .control
 define cpf(current) 1e12 * imag(-current) / (2 * pi * 915e6)
+define gms(current) 1e3 * real(-current)
 
 * measure at the corner's own factors
 ac lin 1 915meg 915meg
+
+* loss of the tank without the core at code 15, against the core's negative conductance
+let core_ms = -gms(i(vcore_p))
+let rest_code15_ms = gms(i(von_p)) + gms(i(vvar_p)) + gms(i(vdiv_p)) + gms(i(vcoil_p))
+let loop_gain_code15 = core_ms / rest_code15_ms
+print core_ms rest_code15_ms loop_gain_code15
 let core = cpf(i(vcore_p))
 let bank0 = cpf(i(voff_p))
 let bank15 = cpf(i(von_p))
