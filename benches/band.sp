@@ -5,9 +5,6 @@ Band coverage at 0.6 V tune
 .include benches/startup_noise.spice
 .option method=trap reltol=2e-3
 
-* time step limit, halved by the step-halving run
-.param time_step=25p
-.csparam max_step={time_step}
 
 Vdd vdd 0 {vdd}
 Vdig vdig 0 {vdd}
@@ -17,7 +14,7 @@ Vtune tune_in 0 0.6
 * hold code 0 through start-up, step the code every dwell, then return to code 0
 * Code 0 is read on its return, because the varactor gates are still settling
 * during the start-up hold at ss_cold.
-.param hold=400n dwell=60n
+.param hold=320n dwell=60n
 .csparam stop={hold+16*dwell}
 Vb0 b0_in 0 pulse(0 {vdd} {hold} 100p 100p {dwell-0.1n} {2*dwell} 8)
 Vb1 b1_in 0 pulse(0 {vdd} {hold+dwell} 100p 100p {2*dwell-0.1n} {4*dwell} 4)

@@ -1,5 +1,6 @@
 Bias start-up from the dead state
 
+.include benches/time_step.spice
 .option method=trap reltol=2e-3
 
 * The oscillator's blocks wired as in vco_osc, with a current sense in the tail
@@ -31,7 +32,7 @@ Xclock_load clock_load div_out vdig 0 sg13g2_inv_1
 set wr_vecnames
 set wr_singlescale
 save i(vsense) v(en)
-tran 10p 400n 0 25p
+tran 10p 300n 0 $&max_step
 wrdata bias_startup.data i(vsense) v(en)
 .endc
 

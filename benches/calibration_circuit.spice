@@ -2,6 +2,7 @@
 
 .include design/vco_osc.spice
 .include benches/startup_noise.spice
+.include benches/time_step.spice
 .option method=trap reltol=2e-3
 
 Vdd vdd 0 {vdd}

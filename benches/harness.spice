@@ -1,5 +1,7 @@
 * Oscillator bench harness
 
+.include benches/time_step.spice
+
 * A kit cell drives the enable from its own supply (vdig), so the oscillator's
 * supply current excludes it. The code and trim come through 1 kohm, a real
 * source impedance, to keep the transistor count of long sweeps down. vtune

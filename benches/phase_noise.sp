@@ -23,7 +23,7 @@ Xbench vdd vdig en_in tune_in b3_in b2_in b1_in b0_in outp outn div_out en b3 b2
 .control
 * measure swing and frequency while oscillating
 save v(outp) v(outn)
-tran 10p 300n 0 25p
+tran 10p 300n 0 $&max_step
 let vd = v(outp) - v(outn)
 meas tran vd_max max vd from=200n to=300n
 meas tran vd_min min vd from=200n to=300n

@@ -19,7 +19,7 @@ Xbench vdd vdig en_in tune_in b3_in b2_in b1_in b0_in outp outn div_out en b3 b2
 set wr_vecnames
 set wr_singlescale
 save v(outp) v(outn) v(vdd) i(vdd)
-tran 10p 350n 0 25p
+tran 10p 350n 0 $&max_step
 let vd = v(outp) - v(outn)
 let supply_power = -v(vdd) * i(vdd)
 wrdata power.data vd supply_power

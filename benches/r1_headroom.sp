@@ -32,7 +32,7 @@ foreach code 0 15
 + @n.xbench.xosc.xtail.xtail_switch.nsg13_lv_pmos[ids]
 + @n.xbench.xosc.xtail.xtail_cascode.nsg13_lv_pmos[vds] @n.xbench.xosc.xtail.xtail_cascode.nsg13_lv_pmos[vdss]
 + @n.xbench.xosc.xtail.xsink_cascode.nsg13_lv_nmos[vds] @n.xbench.xosc.xtail.xsink_cascode.nsg13_lv_nmos[vdss]
-  tran 10p 300n 0 25p
+  tran 10p 300n 0 $&max_step
   let vd = v(outp) - v(outn)
   let vtail = v(xbench.xosc.vtail)
   let tail_ma = 1000 * abs(@n.xbench.xosc.xtail.xtail_switch.nsg13_lv_pmos[ids])

@@ -10,7 +10,7 @@ Vdig vdig 0 {vdd}
 Ven en_in 0 pwl(0 0 20n 0 20.1n {vdd})
 
 * hold code 0 through start-up and after each tune step, then step the code every dwell
-.param hold=400n retune=250n dwell=60n
+.param hold=400n retune=200n dwell=50n
 .param first_end={hold+15*dwell} second_end={first_end+retune+15*dwell}
 .csparam stop={second_end+retune+15*dwell}
 Vtune tune_in 0 pwl(0 0.2 {first_end} 0.2 {first_end+0.1n} 0.6 {second_end} 0.6 {second_end+0.1n} 1.0)
@@ -32,7 +32,7 @@ Xbench vdd vdig en_in tune_in b3_in b2_in b1_in b0_in outp outn div_out en b3 b2
 set wr_vecnames
 set wr_singlescale
 save v(outp) v(outn) v(tune_in) v(b0) v(b1) v(b2) v(b3)
-tran 10p $&stop 0 25p
+tran 10p $&stop 0 $&max_step
 let vd = v(outp) - v(outn)
 wrdata tuning.data vd v(tune_in) v(b0) v(b1) v(b2) v(b3)
 .endc
