@@ -11,11 +11,9 @@ Vdig vdig 0 {vdd}
 Ven en_in 0 pwl(0 0 20n 0 20.1n {vdd})
 Vtune tune_in 0 0.6
 
-* hold code 0 through start-up, step the code every dwell, then return to code 0
-* Code 0 is read on its return, because the varactor gates are still settling
-* during the start-up hold at ss_cold.
-.param hold=320n dwell=60n
-.csparam stop={hold+16*dwell}
+* hold code 0 through start-up, then step the code every dwell
+.param hold=400n dwell=60n
+.csparam stop={hold+15*dwell}
 Vb0 b0_in 0 pulse(0 {vdd} {hold} 100p 100p {dwell-0.1n} {2*dwell} 8)
 Vb1 b1_in 0 pulse(0 {vdd} {hold+dwell} 100p 100p {2*dwell-0.1n} {4*dwell} 4)
 Vb2 b2_in 0 pulse(0 {vdd} {hold+3*dwell} 100p 100p {4*dwell-0.1n} {8*dwell} 2)

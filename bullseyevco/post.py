@@ -22,6 +22,8 @@ SWING_VPP = 0.8
 SETTLE_SHARE = 0.5
 # a loop gain of 0.99 loses about 5 % of its swing in 15 ns
 SWING_DROP = 0.02
+# the last 30 ns of a long hold, 27 cycles
+SETTLED_WINDOW = 30e-9
 # ten cycles of the oscillation, so its ripple averages out of the tail current
 TAIL_WINDOW = 10e-9
 
@@ -103,6 +105,15 @@ def segment_frequency(time, value, start, stop):
     return holding_frequency(time, value, start + SETTLE_SHARE * (stop - start), stop)
 
 
+def settled_frequency(time, value, start, stop):
+    """Frequency over the later half of a segment, but never more than its last SETTLED_WINDOW.
+
+    A long hold, such as the start-up hold at code 0, is read at its end, because
+    the varactor gates still settle for a few hundred nanoseconds after enable.
+    """
+    return holding_frequency(time, value, max(start + SETTLE_SHARE * (stop - start), stop - SETTLED_WINDOW), stop)
+
+
 # start-up and swing at codes 0 and 15
 def startup(directory):
     times = []
@@ -124,16 +135,14 @@ def startup(directory):
 
 
 def code_frequencies(time, diff, code):
-    """Frequency of each code segment, in MHz, keyed by code.
-
-    A code that appears more than once is read from its last segment, which sits
-    furthest from the start-up.
-    """
+    """Frequency of each code segment, in MHz, keyed by code."""
     result = {}
-    for start, stop, value in reversed(segments(time, code)):
-        if stop - start < 40e-9 or int(value) in result:
+    for start, stop, value in segments(time, code):
+        if stop - start < 40e-9:
             continue
-        result[int(value)] = segment_frequency(time, diff, start, stop) / 1e6
+        if int(value) in result:
+            raise WaveformError(f"code {int(value)} appears twice")
+        result[int(value)] = settled_frequency(time, diff, start, stop) / 1e6
     return result
 
 
@@ -172,7 +181,7 @@ def tuning_table(data, path):
         if value < 0 or stop - start < 40e-9:
             continue
         level, bank_code = divmod(int(value), 16)
-        table[(round(0.2 + 0.4 * level, 1), bank_code)] = segment_frequency(time, diff, start, stop) / 1e6
+        table[(round(0.2 + 0.4 * level, 1), bank_code)] = settled_frequency(time, diff, start, stop) / 1e6
     return table
 
 

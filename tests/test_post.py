@@ -146,16 +146,29 @@ def test_steady_case_gives_its_frequency():
     assert megahertz == pytest.approx(915.0, abs=0.05)
 
 
-# code 0 is read from its return at the end, not from the start-up hold
-def test_band_reads_a_repeated_code_last(tmp_path, capsys):
-    megahertz = list(band_frequencies()) + [band_frequencies()[0] - 2.0]
-    megahertz[0] += 5.0
-    write_band(tmp_path, megahertz)
+# a long hold is read at its end, where the start-up has settled
+def test_band_reads_a_long_hold_at_its_end(tmp_path, capsys):
+    megahertz = band_frequencies()
+    hold = 400e-9
+    step = 50e-12
+    time = np.arange(0.0, hold + 15 * 60e-9, step)
+    index = np.where(time < hold, 0, np.minimum(1 + ((time - hold) // 60e-9).astype(int), 15))
+    drift = np.where(time < hold, 40e6 * np.exp(-time / 50e-9), 0.0)
+    phase = 2 * math.pi * np.cumsum(megahertz[index] * 1e6 + drift) * step
+    columns = {"time": time, "vd": 0.6 * np.sin(phase)}
+    columns.update(synthetic.bits(index))
+    synthetic.write(tmp_path / "band.data", columns)
     code, figures, _ = run("band", tmp_path, capsys)
     assert code == 0
-    assert figures["f_top_mhz"] == pytest.approx(960.0, abs=0.05)
-    assert figures["f_bottom_mhz"] == pytest.approx(megahertz[15], abs=0.05)
-    assert figures["step_max_mhz"] == pytest.approx(megahertz[1] - megahertz[2], abs=0.05)
+    assert figures["f_top_mhz"] == pytest.approx(megahertz[0], abs=0.05)
+    assert figures["step_max_mhz"] == pytest.approx(7.8, abs=0.05)
+
+
+def test_band_refuses_a_repeated_code(tmp_path, capsys):
+    write_band(tmp_path, list(band_frequencies()) + [band_frequencies()[0]])
+    code, _, error = run("band", tmp_path, capsys)
+    assert code == 1
+    assert "appears twice" in error
 
 
 def test_band_fails_on_missing_code(tmp_path, capsys):
