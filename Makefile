@@ -57,7 +57,7 @@ DRAWN := vco_core vco_bank vco_var
 
 extracted: layout $(VENV)/ready
 	for cell in $(DRAWN); do \
-	  signoff extract signoff/$$cell.toml $$cell && \
+	  signoff extract layout/extract.toml $$cell && \
 	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice -o build/merged/$$cell.spice || exit 1; \
 	done
 

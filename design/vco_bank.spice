@@ -27,15 +27,15 @@ XMi0p off0 b0 vdd vdd sg13_lv_pmos w=2u l=0.13u
 * fixed padding
 * The padding is n+ junction, not MIM. Its capacitance rises at ss and falls
 * at ff, against the core, and it does not follow the MIM corner. Each side is
-* drawn as an NMOS with an 87 x 87 um drain (gate, source and bulk on vss), so
+* drawn as an NMOS with a 90 x 90 um drain (gate, source and bulk on vss), so
 * that the kit's MOS corner reaches the junction. Ring it with substrate ties,
 * because the model holds no substrate resistance. It also follows the tank's
 * mean level (about -1.1 pF/V), so a tail current that moves with the supply
 * pushes the frequency up.
-* 7621 um2 drain: 3.4 pF differential at the oscillating swing, code 0 at
-* 961 MHz at tt (band bench on the schematic)
-XDp outp vss vss vss sg13_lv_nmos w=10u l=0.13u ad=7621p pd=349u as=3.4p ps=20.7u
-XDn outn vss vss vss sg13_lv_nmos w=10u l=0.13u ad=7621p pd=349u as=3.4p ps=20.7u
+* 8100 um2 drain: 3.6 pF differential at the oscillating swing, which places
+* the band between its limits at every corner and crossing, extracted
+XDp outp vss vss vss sg13_lv_nmos w=10u l=0.13u ad=8100p pd=360u as=3.4p ps=20.7u
+XDn outn vss vss vss sg13_lv_nmos w=10u l=0.13u ad=8100p pd=360u as=3.4p ps=20.7u
 
 * bit 3: eight units, each its own instance so mismatch draws per unit
 * Off, the switch nodes sit at vdd through rppd, so the swing on them never
