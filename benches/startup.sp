@@ -22,13 +22,13 @@ set wr_singlescale
 save v(outp) v(outn) v(en)
 
 * run code 0, then code 15
-tran 10p 220n 0 $&max_step
+tran 10p 180n 0 $&max_step
 let vd = v(outp) - v(outn)
 wrdata startup_code0.data vd v(en)
 
 alterparam code_bits=1
 reset
-tran 10p 220n 0 $&max_step
+tran 10p 180n 0 $&max_step
 let vd = v(outp) - v(outn)
 wrdata startup_code15.data vd v(en)
 .endc

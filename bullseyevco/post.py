@@ -207,6 +207,8 @@ def tuning(directory):
 
 
 # supply pushing at code 8
+# The two low-supply readings bracket the high one, so a frequency still drifting
+# after start-up cancels in their mean.
 def pushing(directory):
     path = directory / "pushing.data"
     report(f"reading {path}")
@@ -220,15 +222,18 @@ def pushing(directory):
     key = np.round((supply - nominal) / 0.025).astype(int)
     flat = np.abs(supply - (nominal + 0.025 * key)) < 0.002
     key = np.where(flat, key, 99)
-    found = {}
+    readings = []
     for start, stop, value in segments(time, key):
-        if value == 99 or stop - start < 40e-9:
+        if value == 99 or stop - start < 40e-9 or value not in (-1, 1):
             continue
-        found[int(value)] = segment_frequency(time, diff, start, stop) / 1e6
-    if -1 not in found or 1 not in found:
-        raise WaveformError(f"{path}: no flat segment at vdd -25 mV and +25 mV (found {sorted(found)})")
-    report(f"{found[-1]:.3f} MHz at -25 mV, {found[1]:.3f} MHz at +25 mV")
-    figure("mhz_per_v", abs(found[1] - found[-1]) / 0.05)
+        readings.append((int(value), segment_frequency(time, diff, start, stop) / 1e6))
+    levels = [level for level, _ in readings]
+    if levels != [-1, 1, -1]:
+        raise WaveformError(f"{path}: supply steps {levels}, not -25, +25 and -25 mV")
+    low = 0.5 * (readings[0][1] + readings[2][1])
+    high = readings[1][1]
+    report(f"{readings[0][1]:.3f} and {readings[2][1]:.3f} MHz at -25 mV, {high:.3f} MHz at +25 mV")
+    figure("mhz_per_v", abs(high - low) / 0.05)
 
 
 # calibration: frequency after the search

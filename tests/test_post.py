@@ -209,21 +209,33 @@ def test_tuning_figures(tmp_path, capsys, slope, worst_last):
     assert figures["down_mhz"] == pytest.approx(35 - 3.0, abs=0.1)
 
 
-def write_pushing(directory, nominal, megahertz_per_volt):
-    levels = [nominal - 0.025, nominal, nominal + 0.025]
-    megahertz = [915 + megahertz_per_volt * (level - nominal) for level in levels]
-    time, value, index = synthetic.stepped(np.asarray(megahertz) * 1e6, 60e-9)
-    supply = np.array(levels)[index]
+def write_pushing(directory, nominal, megahertz_per_volt, drift=0.0, levels=(0, -1, 1, -1)):
+    """Supply steps of 25 mV with a frequency that also drifts by drift MHz a segment."""
+    supply_levels = [nominal + 0.025 * level for level in levels]
+    megahertz = [915 + megahertz_per_volt * (level - nominal) + drift * index
+                 for index, level in enumerate(supply_levels)]
+    time, value, index = synthetic.stepped(np.asarray(megahertz) * 1e6, 100e-9)
+    supply = np.array(supply_levels)[index]
     synthetic.write(directory / "pushing.data", {"time": time, "vd": value, "v(vdd)": supply})
 
 
+# falling and rising pushing give the magnitude, and a steady drift cancels
+@pytest.mark.parametrize("drift", [0.0, 0.4])
 @pytest.mark.parametrize("slope", [-40.0, 20.0])
-def test_pushing_magnitude(tmp_path, capsys, monkeypatch, slope):
+def test_pushing_magnitude(tmp_path, capsys, monkeypatch, slope, drift):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    write_pushing(tmp_path, 1.2, slope)
+    write_pushing(tmp_path, 1.2, slope, drift)
     code, figures, _ = run("pushing", tmp_path, capsys)
     assert code == 0
     assert figures["mhz_per_v"] == pytest.approx(abs(slope), rel=0.02)
+
+
+def test_pushing_needs_its_three_steps(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_pushing(tmp_path, 1.2, 20.0, levels=(0, -1, 1))
+    code, _, error = run("pushing", tmp_path, capsys)
+    assert code == 1
+    assert "not -25, +25 and -25 mV" in error
 
 
 def test_pushing_needs_supply(tmp_path, capsys, monkeypatch):
