@@ -217,3 +217,36 @@ Tune voltage keyed by its node
    The tuning bench first keyed its segments by the tune node, which sits a few
    millivolts off its source because the varactors rectify the swing, so whole
    segments were lost. It now keys them by the loop filter's source.
+
+Pushing read the start-up drift
+   The pushing bench read the low supply 250 ns after enable and the high supply
+   300 ns later. At ss_cold the frequency still falls by about 0.5 MHz over that
+   time as the varactor gates settle, which read as supply pushing: 20.8 MHz/V at
+   ff_hot_low on the integrated design, against 10.5 MHz/V with the drift
+   cancelled (pushing bench). The bench now reads the low supply before and
+   after the high one and takes their mean.
+
+Code 0 read while settling
+   The band bench read code 0 over the second half of its 400 ns start-up hold,
+   while the varactor gates still settled, which read code 0 about 1.2 MHz high
+   at ss_cold and swelled the top step by as much. Reading code 0 again after
+   code 15 did not help, because the full bank switching off disturbs the
+   varactor gates the same way. A long hold is now read over its last 30 ns only.
+
+A dying code read as a frequency
+   A code whose loop gain has fallen below one still rings cleanly for tens of
+   cycles, and the band and tuning figures took its frequency without a swing
+   check. A segment's frequency is now taken only while its swing is at least
+   0.8 Vpp in both halves of the window and does not fall by more than 2 %
+   between them.
+
+Run time at the crossings and the time step
+   The first whole CI run used about 325 CPU-minutes, over a 200 CPU-minute
+   budget. Fewer devices (bias 76 to 31 transistors, divider 52 to 35, the
+   bank's 30 switch-node resistors to 8, no kit cells where a logic input needs
+   none), extracted fingers merged, a 500 ps start-up noise burst instead of a
+   200 ps one, and holds sized to the measured settling cut the cost. The time
+   step limit went from 25 to 35 ps, which cut a 350 ns run by 27 %, while 40
+   and 45 ps cut only a few percent more. At 35 ps the benches read the
+   frequency about 0.33 % (3 MHz) low.
+
