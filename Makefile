@@ -91,7 +91,7 @@ r6-divider: $(VENV)/ready
 
 # each block's shortest bench at every crossing of the MOS, passive, supply and temperature corners
 corners: rtl $(VENV)/ready
-	scripts/record.sh doc/runs/corners.txt -- $(REVIEW) bias_startup startup pushing band divider r1_headroom --corner $(CROSSINGS) -j $(JOBS)
+	scripts/record.sh doc/runs/corners.txt -- $(REVIEW) bias_startup startup pushing band divider r1_headroom core_block bank_block r9_varactor --corner $(CROSSINGS) --samples 0 -j $(JOBS)
 
 # band at tt with the time step halved, beside the benches' own step
 step-halving: $(VENV)/ready
