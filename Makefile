@@ -78,16 +78,16 @@ JOBS ?= 8
 review-runs: r1-headroom r3-tank r9-varactor r6-divider
 
 r1-headroom: $(VENV)/ready
-	scripts/record.sh doc/runs/r1_headroom.txt -- $(REVIEW) r1_headroom --corner $(LOCKED_CORNERS),$(CROSSINGS) -j $(JOBS)
+	scripts/record.sh doc/runs/r1_headroom.txt -- $(REVIEW) r1_headroom --corner $(LOCKED_CORNERS),$(CROSSINGS) -j $(JOBS) --samples 0
 
 r3-tank: $(VENV)/ready
-	scripts/record.sh doc/runs/r3_tank.txt -- $(REVIEW) r3_tank --corner $(LOCKED_CORNERS),ff_hot_wcs,ss_cold_bcs -j $(JOBS)
+	scripts/record.sh doc/runs/r3_tank.txt -- $(REVIEW) r3_tank --corner $(LOCKED_CORNERS),ff_hot_wcs,ss_cold_bcs -j $(JOBS) --samples 0
 
 r9-varactor: $(VENV)/ready
-	scripts/record.sh doc/runs/r9_varactor.txt -- $(REVIEW) r9_varactor --corner $(LOCKED_CORNERS) -j $(JOBS)
+	scripts/record.sh doc/runs/r9_varactor.txt -- $(REVIEW) r9_varactor --corner $(LOCKED_CORNERS) -j $(JOBS) --samples 0
 
 r6-divider: $(VENV)/ready
-	scripts/record.sh doc/runs/r6_divider.txt -- $(REVIEW) divider --corner $(LOCKED_CORNERS),$(CROSSINGS) -j $(JOBS)
+	scripts/record.sh doc/runs/r6_divider.txt -- $(REVIEW) divider --corner $(LOCKED_CORNERS),$(CROSSINGS) -j $(JOBS) --samples 0
 
 # each block's shortest bench at every crossing of the MOS, passive, supply and temperature corners
 corners: rtl $(VENV)/ready
@@ -95,13 +95,13 @@ corners: rtl $(VENV)/ready
 
 # band at tt with the time step halved, beside the benches' own step
 step-halving: $(VENV)/ready
-	scripts/record.sh doc/runs/step_halving.txt -- $(REVIEW) band --corner tt
-	scripts/record.sh doc/runs/step_halving.txt --append -- $(REVIEW) band --corner tt --at time_step=12.5p
+	scripts/record.sh doc/runs/step_halving.txt -- $(REVIEW) band --corner tt --samples 0
+	scripts/record.sh doc/runs/step_halving.txt --append -- $(REVIEW) band --corner tt --at time_step=12.5p --samples 0
 
 # one microsecond of the whole circuit, one corner at a time so the times are its own
 r10-timing: rtl $(VENV)/ready
-	scripts/record.sh doc/runs/r10_timing.txt --timed -- $(REVIEW) r10_timing --corner tt
-	scripts/record.sh doc/runs/r10_timing.txt --timed --append -- $(REVIEW) r10_timing --corner ss_cold
+	scripts/record.sh doc/runs/r10_timing.txt --timed -- $(REVIEW) r10_timing --corner tt --samples 0
+	scripts/record.sh doc/runs/r10_timing.txt --timed --append -- $(REVIEW) r10_timing --corner ss_cold --samples 0
 
 clean:
 	rm -rf build
