@@ -93,10 +93,10 @@ r6-divider: $(VENV)/ready
 corners: rtl $(VENV)/ready
 	scripts/record.sh doc/runs/corners.txt -- $(REVIEW) bias_startup startup pushing band divider r1_headroom core_block bank_block r9_varactor --corner $(CROSSINGS) --samples 0 -j $(JOBS)
 
-# band at tt with the time step halved, beside the benches' own step
+# band at tt with the time step halved, beside the benches' own 35 ps
 step-halving: $(VENV)/ready
 	scripts/record.sh doc/runs/step_halving.txt -- $(REVIEW) band --corner tt --samples 0
-	scripts/record.sh doc/runs/step_halving.txt --append -- $(REVIEW) band --corner tt --at time_step=12.5p --samples 0
+	scripts/record.sh doc/runs/step_halving.txt --append -- $(REVIEW) band --corner tt --at time_step=17.5p --samples 0
 
 # one microsecond of the whole circuit, one corner at a time so the times are its own
 r10-timing: rtl $(VENV)/ready
