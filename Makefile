@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 HOST_PYTHON := $(shell command -v python3)
 CONFIG := signoff/bullseyevco.toml
-CONFIGS := $(CONFIG) signoff/crossings.toml
+CONFIGS := $(CONFIG) signoff/crossings.toml signoff/vco_core.toml signoff/vco_bank.toml signoff/vco_var.toml
 RTL_BENCHES := band_search_tb band_search_fail_tb band_search_reset_tb
 CORNERS := tt ss_cold ff_hot
 
@@ -29,7 +29,7 @@ build/rtl/band_search.vvp: rtl/band_search.sv
 	iverilog -g2012 -DBAND_SEARCH_TRACE -o $@ $<
 
 # main job: the calibration at typical, both ranges
-calibrate: rtl $(VENV)/ready
+calibrate: rtl extracted $(VENV)/ready
 	signoff sim $(CONFIG) calibration --corner tt
 
 # every test, ending in the sign-off run
@@ -66,7 +66,7 @@ layout-pictures:
 	$(KLAYOUT) -rd snapshot_folder=doc -r layout/draw.py
 
 # every configuration, each to its verdict, failing at the end if one failed
-signoff: rtl $(VENV)/ready
+signoff: rtl extracted $(VENV)/ready
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # design-review runs and the crossed corners, outside CI, recorded in doc/runs/
