@@ -46,11 +46,14 @@ build/rtl/%.pass: tests/rtl/%.sv tests/rtl/vco_model.sv rtl/band_search.sv
 	vvp -n build/rtl/$*.vvp
 	touch $@
 
-# draw the core, bank and varactor into build/layout with the kit's PCells
+# draw the core, bank and varactor into build/layout with the kit's PCells.
+# The kit's PCell library writes its preprocessed modules into the temporary
+# folder under fixed names and deletes them, so each run gets a folder of its
+# own, or two builds at once (sign-off's faults) take each other's files.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout:
-	$(KLAYOUT) -r layout/draw.py
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r layout/draw.py; status=$$?; rm -rf $$tmp; exit $$status
 
 # extract the drawn blocks with Magic through signoff, then merge each device's fingers
 DRAWN := vco_core vco_bank vco_var
@@ -63,7 +66,7 @@ extracted: layout $(VENV)/ready
 
 # redraw and save the layout pictures in doc/
 layout-pictures:
-	$(KLAYOUT) -rd snapshot_folder=doc -r layout/draw.py
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -rd snapshot_folder=doc -r layout/draw.py; status=$$?; rm -rf $$tmp; exit $$status
 
 # every configuration, each to its verdict, failing at the end if one failed
 signoff: rtl extracted $(VENV)/ready
