@@ -237,13 +237,21 @@ def pushing(directory):
 
 
 # calibration: frequency after the search
+def high_side(text):
+    """Read the range from its environment value, which a command-line sweep gives as 0.0 or 1.0."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise WaveformError(f"SIGNOFF_HIGH_SIDE is {text!r}, not 0 or 1") from None
+    if value not in (0.0, 1.0):
+        raise WaveformError(f"SIGNOFF_HIGH_SIDE is {text!r}, not 0 or 1")
+    return int(value)
+
+
 def calibration(directory):
     path = directory / "calibration.data"
     report(f"reading {path}")
-    side = os.environ.get("SIGNOFF_HIGH_SIDE")
-    if side not in ("0", "1"):
-        raise WaveformError(f"SIGNOFF_HIGH_SIDE is {side!r}, not 0 or 1")
-    target = TARGETS_MHZ[int(side)]
+    target = TARGETS_MHZ[high_side(os.environ.get("SIGNOFF_HIGH_SIDE"))]
     data = read_wrdata(path)
     time = data["time"]
     diff = column(data, "vd", path)

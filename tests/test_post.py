@@ -254,7 +254,8 @@ def write_calibration(directory, megahertz, final_code, done=1.2, fail=0.0):
     synthetic.write(directory / "calibration.data", columns)
 
 
-@pytest.mark.parametrize("side, megahertz, error", [("0", 910.0, 5.7), ("1", 915.0, 10.7), ("0", 895.3, 9.0)])
+@pytest.mark.parametrize("side, megahertz, error", [("0", 910.0, 5.7), ("1", 915.0, 10.7), ("0", 895.3, 9.0),
+                                                     ("0.0", 910.0, 5.7), ("1.0", 915.0, 10.7)])
 def test_calibration_error(tmp_path, capsys, monkeypatch, side, megahertz, error):
     monkeypatch.setenv("SIGNOFF_HIGH_SIDE", side)
     write_calibration(tmp_path, megahertz, 9)
@@ -287,6 +288,15 @@ def test_calibration_fails_on_failed_search(tmp_path, capsys, monkeypatch):
     code, _, error = run("calibration", tmp_path, capsys)
     assert code == 1
     assert "cal_fail" in error
+
+
+@pytest.mark.parametrize("side", ["0.5", "2", "high", ""])
+def test_calibration_refuses_garbled_range(tmp_path, capsys, monkeypatch, side):
+    monkeypatch.setenv("SIGNOFF_HIGH_SIDE", side)
+    write_calibration(tmp_path, 905.0, 9)
+    code, _, error = run("calibration", tmp_path, capsys)
+    assert code == 1
+    assert "SIGNOFF_HIGH_SIDE" in error
 
 
 def test_calibration_needs_range(tmp_path, capsys, monkeypatch):
