@@ -68,9 +68,10 @@ extracted: layout $(VENV)/ready
 layout-pictures:
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -rd snapshot_folder=doc -r layout/draw.py; status=$$?; rm -rf $$tmp; exit $$status
 
-# every configuration, each to its verdict, failing at the end if one failed
+# every configuration at once, each to its verdict, failing at the end if one failed.
+# The small configurations fill the cores that the six calibration runs leave.
 signoff: rtl extracted $(VENV)/ready
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	scripts/signoff_all.sh $(CONFIGS)
 
 # design-review runs and the crossed corners, outside CI, recorded in doc/runs/
 REVIEW := review/review.toml

@@ -40,7 +40,7 @@ fi
 # write the header, the output and the verdict
 {
   if [ "$append" = 0 ]; then
-    echo "Written by scripts/record.sh, do not edit. Schematic runs, outside CI."
+    echo "Written by scripts/record.sh, do not edit. Runs outside CI; the last line of each run names the blocks that ran as schematics, and the drawn blocks ran extracted."
     echo
   fi
   echo "signoff sim $*"
