@@ -94,7 +94,7 @@ Xslave2_load_n vdd slave2_n vss rppd w=1u l=3.6u b=0
 
 * CML to CMOS amplifier
 * The amplifier reads master2, which switches half an input period before
-* slave2. From slave2 the divided edges fell within 50 ps of the input's zero
+* slave2. From slave2 the divided edges fell within 30 ps of the input's zero
 * crossings at every corner, and a counter window that starts on a crossing
 * then counts one edge too many or too few.
 * 16/0.5: 2x the bias diode, 0.2 mA

@@ -158,6 +158,49 @@ Too little swing at the clock gates
 No division below 0.6 Vpp at ff_hot
    The latch loop gain fell to 1.9. The hold pair is now twice the track pair.
 
+Divider cost in whole-circuit runs
+   The two cascaded divide-by-2 stages held 35 transistors and 12 rppd, about
+   40 % of a whole-circuit run. An rppd costs more than its size suggests: in a
+   200 ns transient of 100 instances each, an rppd took 2.4 us per Newton
+   iteration against 4.1 us for a PSP transistor. The divider is now one ring of
+   four latches wired as a Johnson counter on a single tail and clock pair, which
+   drops the second stage's clock pair, tail, coupling capacitors and bias
+   resistors. A 2.2 kohm rppd above the bias diode replaces the four-transistor
+   clock replica. The block has 28 transistors and 11 rppd, and the power bench
+   at tt (350 ns, single threaded, both decks run side by side) took 24.9 s of
+   CPU against 28.8 s. This departs from the two-stage architecture. Every latch
+   now runs at the input rate, so the tails went from 1.5 to 2 mA, and the
+   power bench reads 6.45 mW against 6.05 mW. The whole circuit was checked
+   with band at tt, startup at ss_cold and power at tt (schematic divider,
+   extracted core, bank and varactors). Calibration, tuning, pushing and the
+   crossed-corner sweep were not run again.
+
+Divided edges on the count windows
+   With the amplifier on the last latch, the divided edges fell within 30 ps of
+   an input zero crossing at 1050 MHz at every corner. The divider bench opens
+   its count windows on such crossings, so ss_cold_bcs counted 22 edges for 21
+   at 0.45 Vpp. The cascaded divider sat within 75 ps and passed only by the
+   state it started in. The amplifier now reads master2, which switches half an
+   input period earlier, and every edge is at least 337 ps from a window edge.
+
+Ring free-ran inside the band
+   The first ring (1.5 mA, 1.3 kohm loads, hold pairs three times the track
+   pairs) divided 0.3 Vpp at every corner but free-ran at 195-254 MHz at its
+   output with no input. The band search counts 40-300 MHz as plausible
+   (64-480 in its 1.6 us window), so a dead tank would have read as a live one.
+   At 2 mA and 1 kohm with hold pairs twice the track pairs, it free-ran fast
+   enough but lost 0.3 Vpp at tt, ss_hot and the three ff_hot corners.
+   Hold pairs 2.5 times the track pairs give both: free-running at 336-422 MHz
+   at the eight corners (divider bench with the input removed), and division
+   from 0.3 Vpp at every corner. The cascaded divider free-ran at 435-669 MHz in
+   the same test at tt, ss_cold and ff_hot.
+
+PMOS-input level shifter too weak
+   Four-transistor converters with PMOS inputs on the latch outputs, one into an
+   NMOS mirror and one into a cross-coupled NMOS pair, never switched, because the latch swing gives
+   the PMOS only 0.5 V of V_SG. That is 4 uA/um at tt and 0.14 uA/um at ss_cold.
+   The NMOS-input amplifier and the output driver stay as they were.
+
 Layout
 ------
 

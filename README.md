@@ -19,7 +19,7 @@ at 0.6 V tune, and the receiver's loop takes it from there.
                   │ coil_4n      │ vco_var │   │ vco_bank ◄── b[3:0]
           outn ═══╧══════════════╪═════════╧═══╪═══════╧═══►
                                  └─ vtune ◄── loop filter
-   outp/outn ─► vco_div4 (AC-coupled, CML ÷2 ÷2, CML→CMOS) ─► div_out ─┐
+   outp/outn ─► vco_div4 (AC-coupled CML ÷4 ring, to CMOS) ─► div_out ─┐
  ref_clk 20 MHz, rst_n, cal_start, high_side ─► band_search (SystemVerilog) ◄┘
                                                  └─► b[3:0], cal_done, cal_fail
 ```
