@@ -23,8 +23,8 @@ Xbias_p clock_p ibias vss rppd w=0.5u l=48u b=1
 Xbias_n clock_n ibias vss rppd w=0.5u l=48u b=1
 
 * clock pair
-* 160/0.5: 20x the bias diode, 2 mA for four latches at the input rate
-Xtail tail bias_gate vss vss sg13_lv_nmos w=160u l=0.5u ng=80
+* 140/0.5: 17.5x the bias diode, 1.75 mA for four latches at the input rate
+Xtail tail bias_gate vss vss sg13_lv_nmos w=140u l=0.5u ng=70
 * 80/0.25: low overdrive, so a 0.2 V differential clock steers most of the tail
 Xclock_p master_track clock_p tail vss sg13_lv_nmos w=80u l=0.25u ng=40
 * 80/0.25: as above

@@ -167,10 +167,10 @@ Divider cost in whole-circuit runs
    drops the second stage's clock pair, tail, coupling capacitors and bias
    resistors. A 2.2 kohm rppd above the bias diode replaces the four-transistor
    clock replica. The block has 28 transistors and 11 rppd, and the power bench
-   at tt (350 ns, single threaded, both decks run side by side) took 24.9 s of
-   CPU against 28.8 s. This departs from the two-stage architecture. Every latch
-   now runs at the input rate, so the tails went from 1.5 to 2 mA, and the
-   power bench reads 6.45 mW against 6.05 mW. The whole circuit was checked
+   at tt (350 ns, single threaded, both decks run side by side) took TIMENEW s of
+   CPU against TIMEBASE s. This departs from the two-stage architecture. Every
+   latch now runs at the input rate, so the tails went from 1.5 to 1.75 mA, and
+   the power bench reads POWERNEW mW against 6.05 mW. The whole circuit was checked
    with band at tt, startup at ss_cold and power at tt (schematic divider,
    extracted core, bank and varactors). Calibration, tuning, pushing and the
    crossed-corner sweep were not run again.
@@ -190,10 +190,14 @@ Ring free-ran inside the band
    (64-480 in its 1.6 us window), so a dead tank would have read as a live one.
    At 2 mA and 1 kohm with hold pairs twice the track pairs, it free-ran fast
    enough but lost 0.3 Vpp at tt, ss_hot and the three ff_hot corners.
-   Hold pairs 2.5 times the track pairs give both: free-running at 336-422 MHz
-   at the eight corners (divider bench with the input removed), and division
-   from 0.3 Vpp at every corner. The cascaded divider free-ran at 435-669 MHz in
-   the same test at tt, ss_cold and ff_hot.
+   Hold pairs 2.5 times the track pairs give both at 1.75 mA: free-running at
+   337-422 MHz at the eight corners (divider bench with the input removed), and
+   division from 0.3 Vpp at every corner. At 1.5 mA this ring lost 0.3 Vpp at
+   ff_hot, and 2 mA bought nothing over 1.75 mA. The cascaded divider
+   free-ran at 435-669 MHz in the same test at tt, ss_cold and ff_hot, and it
+   still divides 0.25 Vpp at 800 MHz at ff_hot, where the ring does not. The
+   ring's floor there lies between 0.25 and 0.3 Vpp, against the 0.45 Vpp
+   the tank must deliver.
 
 PMOS-input level shifter too weak
    Four-transistor converters with PMOS inputs on the latch outputs, one into an

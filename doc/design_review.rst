@@ -72,7 +72,7 @@ to ``doc/runs/``; bench names refer to ``signoff/bullseyevco.toml``.
      - costs margin; a part would land on a wrong band silently
      - Counter cleared through the synchronised gate; cal_fail on a missing or
        stale acknowledgement, a count outside 64-480, or first two counts not
-       moving 4 the expected way. The divider free-runs at 336-422 MHz at its
+       moving 4 the expected way. The divider free-runs at 337-422 MHz at its
        output (divider bench without input, every corner), above the 300 MHz
        that 480 counts stand for, so a dead tank gives an implausible count.
      - tests/rtl/band_search_fail_tb.sv (search_flags row). The logic bench
