@@ -166,11 +166,14 @@ Divider cost in whole-circuit runs
    four latches wired as a Johnson counter on a single tail and clock pair, which
    drops the second stage's clock pair, tail, coupling capacitors and bias
    resistors. A 2.2 kohm rppd above the bias diode replaces the four-transistor
-   clock replica. The block has 28 transistors and 11 rppd, and the power bench
-   at tt (350 ns, single threaded, both decks run side by side) took TIMENEW s of
-   CPU against TIMEBASE s. This departs from the two-stage architecture. Every
-   latch now runs at the input rate, so the tails went from 1.5 to 1.75 mA, and
-   the power bench reads POWERNEW mW against 6.05 mW. The whole circuit was checked
+   clock replica. The block has 28 transistors and 11 rppd. The power bench's
+   deck at tt (350 ns, single threaded, run side by side) took 20.2 and 19.9 s
+   of CPU against 23.8 and 23.0 s, and 14.7 and 14.0 s with the divider removed
+   (a cost probe), so the divider's share fell from about 9 s to 5.5-5.9 s.
+   Single pairs on the loaded machine ranged from 3 % to 15 % less for the whole
+   deck. This departs from the two-stage architecture. Every latch now runs at
+   the input rate, so the tails went from 1.5 to 1.75 mA, and the power bench
+   reads 6.21 mW against 6.05 mW. The whole circuit was checked
    with band at tt, startup at ss_cold and power at tt (schematic divider,
    extracted core, bank and varactors). Calibration, tuning, pushing and the
    crossed-corner sweep were not run again.
