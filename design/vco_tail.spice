@@ -70,16 +70,20 @@ Xtrim0_sink trim0_drain line_gate vss vss sg13_lv_nmos w=2.5u l=1u ng=1
 * Mirror the master into the tail, 31 to 1
 * 78/0.2: master switch, 100 uA at default trim
 Xmaster_switch master_mid tail_gate vdd vdd sg13_lv_pmos w=78u l=0.2u ng=13
-* 78/0.2: master cascode, n-well at its source like the tail cascode
-Xmaster_cascode tail_gate tail_cas master_mid master_mid sg13_lv_pmos w=78u l=0.2u ng=13
-* 1/8.1 um: 2.15 kohm, 0.21 V sets V_SD of the master and tail switches
-Xmaster_resistor tail_gate tail_cas vss rppd w=1u l=8.1u b=0
+* 78/0.13: master cascode, n-well at its source like the tail cascode
+* The cascodes are shorter than the switches. Their V_SG then rises less at
+* cold than the switches' does, so the switches give up V_SD at cold, where the
+* cascode has the least room, and take more at hot, where their V_DSAT is largest.
+Xmaster_cascode tail_gate tail_cas master_mid master_mid sg13_lv_pmos w=78u l=0.13u ng=13
+* 1/7.6 um: 2.0 kohm, 0.20 V sets V_SD of the master and tail switches
+Xmaster_resistor tail_gate tail_cas vss rppd w=1u l=7.6u b=0
 * 2418/0.2: tail switch, wide for a small V_DSAT at 1.08 V
 Xtail_switch tail_mid tail_gate vdd vdd sg13_lv_pmos w=2418u l=0.2u ng=403
-* 2418/0.2: tail cascode
-Xtail_cascode vtail tail_cas tail_mid tail_mid sg13_lv_pmos w=2418u l=0.2u ng=403
-* 55x55 um: 4.6 pF, holds the second harmonic on vtail to about 50 mV
-Xtail_filter vtail vss cap_cmim w=55u l=55u
+* 2418/0.13: tail cascode, twin of the master cascode
+Xtail_cascode vtail tail_cas tail_mid tail_mid sg13_lv_pmos w=2418u l=0.13u ng=403
+* 78x78 um: 9.2 pF, holds the second harmonic on vtail to about 35 mV, which
+* the tail cascode sees as lost headroom at 1.08 V
+Xtail_filter vtail vss cap_cmim w=78u l=78u
 
 * Source 100 uA out of ibias_div
 * 51/0.5: five times the reference diode, short to keep ref_line fast

@@ -52,6 +52,32 @@ vbvar follows the supply
    rebuilt bias cascodes the multiplier's wide device and holds vbvar with a
    loop around its replica, and vbvar now moves 4.4-5.1 mV for 50 mV of vdd.
 
+Tail cascode in triode at ss_cold_bcs
+   At ss, 1.08 V, -40 C with resistors bcs the tail carries 3.38 mA, and the
+   r1_headroom bench gave the tail cascode -20 mV (code 0) and +5 mV (code 15)
+   of V_DS - V_DSAT while the switch kept 65-74 mV. The master resistor holds
+   the switch's V_SD near 0.21 V at every corner, while V_DSAT runs from
+   0.12 V cold to 0.17 V hot, so the cold corners gave the switch room that
+   the cascode lacked. The second harmonic on vtail took a further 54 mV at
+   its peak. Both cascodes are now L = 0.13 um against the switches' 0.2 um.
+   Their V_SG rises less at cold than the switches' does, which moves V_SD from
+   the switch to the cascode at cold and back at hot. The master resistor went
+   from 2.15 to 2.0 kohm and the vtail filter from 4.6 to 9.2 pF (ripple
+   16-36 mV). Every corner and crossing now keeps 39 mV or more on every
+   margin, the least at ss_cold_bcs (r1_headroom bench, extracted core, bank
+   and varactor). Lowering vbp to 0.3 of vbvar was tried as well. It took
+   26 mV off vtail at rest but only 13 mV while oscillating, cost 2 % of
+   swing and 0.1 mS of core conductance, and was left out.
+
+Core conductance short at ff_hot_wcs
+   At ff, 1.32 V, 85 C with resistors wcs the tail carries 2.83 mA and the
+   pairs' gm/I is at its lowest, and the core_block bench gave 16.75 mS on
+   the extracted core against 17 mS. The NMOS pair went from 320 to 400 um
+   (+3.7 %) and the coupling caps from 44 x 44 to 54 x 54 um (+2 %), which
+   gives 17.77 mS there (extracted). The core grew by 0.13 pF differential at
+   rest, and the padding squares went from 90 to 88.4 um to take it out of
+   the tank again. The swing at tt, code 0, fell from 1.41 to 1.38 Vpp.
+
 Tank
 ----
 

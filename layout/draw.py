@@ -321,7 +321,7 @@ def draw_core():
     # each pair device as four equal sub-devices, ABBA over BAAB, on 20 um fingers
     # Wide fingers keep the extracted netlist short: every finger is a transistor there.
     finger = 20.0
-    nmos = (80, 0.2, 4)
+    nmos = (100, 0.2, 5)
     pmos = (100, 0.13, 5)
     nmos_dummy = (finger, 0.2, 1)
     pmos_dummy = (finger, 0.13, 1)
@@ -438,7 +438,7 @@ def draw_core():
                 lifts += net == "outp"
 
     # coupling capacitors, mirrored, bottom plates on the far drain
-    mim = 44.0
+    mim = 54.0
     mim_y = p_tap1 + 1.0 - mim / 2
     mim_right = gatep_x[0] - 3.6
     capacitor = block.device("cmim", w=f"{mim:g}u", l=f"{mim:g}u")
@@ -447,7 +447,8 @@ def draw_core():
         x0 = mim_right - mim if side < 0 else -mim_right
         block.place(capacitor, x0, mim_y)
         inner = x0 + mim if side < 0 else x0
-        block.box("TopMetal1", inner, tab[0], gate_x[1] if side < 0 else gate_x[0], tab[1])
+        # Start the tab inside the plate, because larger cmim cells inset their TopMetal1.
+        block.box("TopMetal1", inner + side * 2.0, tab[0], gate_x[1] if side < 0 else gate_x[0], tab[1])
         block.via("Metal3", "TopMetal1", gate_x[0], tab[0], gate_x[1], tab[1])
 
         # bottom plate up and across, under the near bus, into the far one
@@ -735,14 +736,14 @@ def inverter(block, x, y):
 
 
 def padding(block, side, inner, bottom):
-    """One side's fixed padding: an NMOS whose drain is a 90 um square of n+.
+    """One side's fixed padding: an NMOS whose drain is an 88.4 um square of n+.
 
     The square starts at inner from the tank axis and at bottom, with the
     transistor on its far edge, gate and source on vss, inside a ring of
     substrate ties. TopMetal1 fingers over the square join the tank bus.
     Returns the ring's strips and the wiring figures for the tally.
     """
-    square = 90.0
+    square = 88.4
     device = block.device("nmos", w="10u", l="0.13u", ng="1")
     width = device.dbbox_per_layer(block.layer("Activ")).width()
     centre = bottom + square / 2
