@@ -32,11 +32,11 @@ XMi0p off0 b0 vdd vdd sg13_lv_pmos w=2u l=0.13u
 * because the model holds no substrate resistance. It also follows the tank's
 * mean level (about -1.1 pF/V), so a tail current that moves with the supply
 * pushes the frequency up.
-* 88.4 x 88.4 um drain: 3.5 pF differential at the oscillating swing, which
-* places the band between its limits at every corner and crossing, extracted.
-* It gives up 0.13 pF to the core's wider NMOS pair and larger coupling caps.
-XDp outp vss vss vss sg13_lv_nmos w=10u l=0.13u ad=7815p pd=353.6u as=3.4p ps=20.7u
-XDn outn vss vss vss sg13_lv_nmos w=10u l=0.13u ad=7815p pd=353.6u as=3.4p ps=20.7u
+* 88 x 88 um drain: 3.4 pF differential at the oscillating swing, which places
+* the band between its limits at every corner and crossing, extracted. It gave
+* up 0.16 pF to the core's wider NMOS pair and larger coupling caps.
+XDp outp vss vss vss sg13_lv_nmos w=10u l=0.13u ad=7744p pd=352u as=3.4p ps=20.7u
+XDn outn vss vss vss sg13_lv_nmos w=10u l=0.13u ad=7744p pd=352u as=3.4p ps=20.7u
 
 * bit 3: eight units, each its own instance so mismatch draws per unit
 * Off, the switch nodes sit at vdd through rppd, so the swing on them never

@@ -736,14 +736,14 @@ def inverter(block, x, y):
 
 
 def padding(block, side, inner, bottom):
-    """One side's fixed padding: an NMOS whose drain is an 88.4 um square of n+.
+    """One side's fixed padding: an NMOS whose drain is an 88 um square of n+.
 
     The square starts at inner from the tank axis and at bottom, with the
     transistor on its far edge, gate and source on vss, inside a ring of
     substrate ties. TopMetal1 fingers over the square join the tank bus.
     Returns the ring's strips and the wiring figures for the tally.
     """
-    square = 88.4
+    square = 88.0
     device = block.device("nmos", w="10u", l="0.13u", ng="1")
     width = device.dbbox_per_layer(block.layer("Activ")).width()
     centre = bottom + square / 2
