@@ -27,7 +27,7 @@ XMi0p off0 b0 vdd vdd sg13_lv_pmos w=2u l=0.13u
 * fixed padding
 * The padding is n+ junction, not MIM. Its capacitance rises at ss and falls
 * at ff, against the core, and it does not follow the MIM corner. Each side is
-* drawn as an NMOS with a 90 x 90 um drain (gate, source and bulk on vss), so
+* drawn as an NMOS with a square n+ drain (gate, source and bulk on vss), so
 * that the kit's MOS corner reaches the junction. Ring it with substrate ties,
 * because the model holds no substrate resistance. It also follows the tank's
 * mean level (about -1.1 pF/V), so a tail current that moves with the supply

@@ -75,8 +75,12 @@ Core conductance short at ff_hot_wcs
    the extracted core against 17 mS. The NMOS pair went from 320 to 400 um
    (+3.7 %) and the coupling caps from 44 x 44 to 54 x 54 um (+2 %), which
    gives 17.77 mS there (extracted). The core grew by 0.13 pF differential at
-   rest, and the padding squares went from 90 to 88.4 um to take it out of
-   the tank again. The swing at tt, code 0, fell from 1.41 to 1.38 Vpp.
+   rest and a little more while oscillating. Padding squares of 88.4 um took
+   out only the 0.13 pF and left code 8 at ff_hot 4 MHz low (phase_noise
+   bench), so they are 88 um now, 0.16 pF less than the 90 um squares. The
+   band bench then gives code 0 at 951.7-965.0 MHz and code 15 at
+   857.5-880.0 MHz over the locked corners and the three crossings. The swing
+   at tt, code 0, fell from 1.41 to 1.38 Vpp.
 
 Tank
 ----

@@ -22,13 +22,14 @@ to ``doc/runs/``; bench names refer to ``signoff/bullseyevco.toml``.
        V_GS,n + V_SG,p reaches 1.0-1.2 V, the cascoded tail drops into triode and
        the loop gain falls below 1.
      - blocks start-up, swing, calibration and pushing at ss_cold
-     - PMOS pair cross-coupled through cap_cmim (2.9 pF, about 6x its gate
+     - PMOS pair cross-coupled through cap_cmim (4.4 pF, about 9x its gate
        capacitance), gates biased through rppd from the vbp replica.
-     - ``make r1-op`` at every corner, averaged while oscillating: at ss_cold
-       vtail 0.70 V (so the tail keeps 0.38 V), V_DS - V_DSAT 0.052 V and
-       0.047 V on switch and cascode, tail 2.74 mA; at tt 0.68 V, 0.034 V and
-       0.15 V, 3.10 mA. The startup bench at ss_cold reaches 0.8 Vpp in 22.6 ns.
-     - met, thin margin on the tail switch
+     - ``make r1-headroom`` at every corner and crossing, codes 0 and 15, the
+       least V_DS - V_DSAT over the last 40 ns while oscillating: 39 mV on the
+       tail switch and 40 mV on the tail cascode at ss_cold_bcs (3.37 mA),
+       47 mV on the cascode at ff_hot_low, 60 mV and 175 mV at tt (3.11 mA).
+       The startup bench at ss_cold reaches 0.8 Vpp in 58 ns.
+     - met
    * - R2
      - Code 15 at ss_cold (843 MHz): the coil's Rp is 198 ohm, the tank with every
        loss 150-167 ohm, and a 2.5 mA tail less 25 % gives only 0.73-0.80 Vpp.
