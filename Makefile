@@ -8,7 +8,7 @@ CONFIGS := $(CONFIG) signoff/crossings.toml signoff/vco_core.toml signoff/vco_ba
 RTL_BENCHES := band_search_tb band_search_fail_tb band_search_reset_tb
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all calibrate test pytest rtl rtl-test signoff layout extracted layout-pictures review-runs r1-headroom r3-tank r9-varactor r6-divider corners step-halving r10-timing clean
+.PHONY: all calibrate test pytest rtl rtl-test signoff layout extracted layout-pictures review-runs r1-headroom r3-tank r9-varactor r6-divider corners corners-tuning step-halving r10-timing clean
 
 # run the benches' post steps with the project's own Python packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -96,6 +96,10 @@ r6-divider: $(VENV)/ready
 # each block's shortest bench at every crossing of the MOS, passive, supply and temperature corners
 corners: rtl $(VENV)/ready
 	scripts/record.sh doc/runs/corners.txt -- $(REVIEW) bias_startup startup pushing band divider r1_headroom core_block bank_block r9_varactor --corner $(CROSSINGS) --samples 0 -j $(JOBS)
+
+# the tuning sweep at every crossing, the longest of the review runs
+corners-tuning: rtl $(VENV)/ready
+	scripts/record.sh doc/runs/corners_tuning.txt -- $(REVIEW) tuning --corner $(CROSSINGS) --samples 0 -j $(JOBS)
 
 # band at tt with the time step halved, beside the benches' own 35 ps
 step-halving: $(VENV)/ready

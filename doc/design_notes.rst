@@ -100,6 +100,19 @@ Varactor range short at ff
    it gave 0.75 and 0.74 pF at ff_hot against 0.78 and 0.70. The coupling went
    from 14.7 to 22 pF a side, and the R9 deck now runs 300 ns.
 
+Varactor bias blind to the process
+   The crossed-corner runs (make corners, make corners-tuning) found tuning_up
+   at 24.3 MHz at ss_hot (ss, 1.32 V, 85 C) against 28 MHz, with the varactor
+   range at 1.12 and 0.53 pF there and 0.77 and 1.06 pF at ff_cold (R9 asks for
+   0.78 and 0.70). vbvar is V0 less a PMOS replica's V_SG, and V0 is the
+   reference current, a copy of an NMOS V_GS, on a resistor. V0 moves with the
+   process as much as the replica does, so vbvar is 0.234 V at ss, tt and ff
+   alike at 27 C (an .op of the bias block, not recorded) and follows only the
+   temperature, by 0.9 mV/C. The locked corners pair ss with cold and ff with
+   hot, where the temperature slope stands in for the missing process term, so
+   they pass. The fix is a V0 that is flat over the process, with a smaller
+   temperature slope. It is not built yet, and the row is listed as unmet.
+
 Code 0 read high at ss_cold
    With 22 pF of coupling behind 2 kohm, the varactor gates took about 55 ns to
    follow vbvar's overshoot after enable, so the band bench read code 0 about
