@@ -335,11 +335,14 @@ A dying code read as a frequency
 
 Run time at the crossings and the time step
    The first whole CI run used about 325 CPU-minutes, over a 200 CPU-minute
-   budget. Fewer devices (bias 76 to 31 transistors, divider 52 to 35, the
-   bank's 30 switch-node resistors to 8, no kit cells where a logic input needs
-   none), extracted fingers merged, a 500 ps start-up noise burst instead of a
-   200 ps one, and holds sized to the measured settling cut the cost. The time
-   step limit went from 25 to 35 ps, which cut a 350 ns run by 27 %, while 40
-   and 45 ps cut only a few percent more. At 35 ps the benches read the
-   frequency about 0.33 % (3 MHz) low.
+   budget. Fewer devices (bias 76 to 31 transistors, divider 52 to 28 and 11
+   resistors, the bank's 30 switch-node resistors to 8, no kit cells where a
+   logic input needs none), extracted fingers merged, a 500 ps start-up noise
+   burst instead of a 200 ps one, and holds sized to the measured settling cut
+   the cost. The time step limit went from 25 to 35 ps, which cut a 350 ns run
+   by 27 %, while 40 and 45 ps cut only a few percent more. At 35 ps the benches
+   read the frequency about 0.27 % low (make step-halving). The configurations
+   now run side by side, so the small ones fill the cores that the six
+   calibration runs leave. CI on a clean clone of commit 9aa3c0a took 20.6
+   minutes on 8 cores and 153.5 CPU-minutes.
 

@@ -3,9 +3,13 @@ Design review
 
 The plan was read against the specification before any design work, and the
 findings below were worked as concrete cases. R1 to R10 come from the first
-reading, S1 and S2 from a second one. Each row names the run that covers it and
-what that run showed on the schematic. Runs named ``make ...`` write their output
-to ``doc/runs/``; bench names refer to ``signoff/bullseyevco.toml``.
+reading, S1 and S2 from a second one, and X1 to X7 from a review of the landed
+schematic. Each row names the run that covers it and what that run showed. Every
+run uses the extracted core, bank and varactors and the schematic bias block and
+divider. Runs named ``make ...`` write their output to ``doc/runs/``; bench names
+without a run refer to the CI run of ``signoff/bullseyevco.toml`` (locked corners)
+and ``signoff/crossings.toml`` (ff_hot_wcs, ss_cold_bcs, ff_hot_low) that the
+README names.
 
 .. list-table::
    :header-rows: 1
@@ -36,20 +40,26 @@ to ``doc/runs/``; bench names refer to ``signoff/bullseyevco.toml``.
      - blocks swing and start-up at ss_cold
      - Tail 3.1 mA at tt and at least 2.4 mA at every corner (2.75 mA at
        ss_cold), reference within -20 % at ss_cold (-8 %).
-     - startup bench at every corner, codes 0 and 15, with its 10 mismatch
-       seeds: 1.38 Vpp at ss_cold, 1.38 Vpp worst seed at tt. The phase_noise
-       bench's .ac gives 151 ohm for the tank at code 8, ss_cold.
+     - startup bench at every corner and crossing, codes 0 and 15: at least
+       1.28 Vpp at the locked corners and 1.08 Vpp at ff_hot_wcs, 1.26 Vpp
+       for the worst of 10 mismatch seeds at tt. ``make r1-headroom``: tail
+       3.11 mA at tt and 2.67 mA at ss_cold. ``make r3-tank``: the tank
+       without the core loses 5.49-5.60 mS at code 15 (179-182 ohm), and the
+       core_block row of ``signoff/vco_core.toml`` gives at least 17.77 mS
+       (ff_hot_wcs), a loop gain of 3.2 at the rest point.
      - met
    * - R3
      - The kit moves capacitor types apart (gate -3.8 %, junction +8 %, MIM +10 %
        at ss), so the top step can exceed 10 MHz at ss_cold.
      - risks band_step_max at ss_cold
-     - Tank padding in MIM, LSB 110 fF, code 0 placed near 964 MHz at tt so the
-       band covers 890-940 MHz at both extremes.
-     - band bench at every corner: steps 5.32-8.39 MHz, the largest 8.39 at
-       ss_cold. ``make r3-tank``: the bank with its padding moves +9.7 % and
-       -9.7 %, the core -6 % and +6 %, the whole tank at code 0 6.60, 6.84 and
-       6.24 pF at tt, ss_cold and ff_hot.
+     - Fixed capacitance as NMOS drain junction (two 88 um squares in the
+       bank) against the core's gate capacitance, LSB about 110 fF, code 0 near
+       959 MHz at tt (see X1).
+     - band bench at the locked corners and the three crossings of CI: steps
+       4.33-8.13 MHz, the largest at ss_cold. ``make r3-tank``: at code 0 the
+       tank holds 2.60 pF of gate, 3.49 pF of junction and 0.30 pF of MIM at
+       tt, and 6.45, 6.38, 6.30, 6.60 and 6.17 pF in all at tt, ss_cold,
+       ff_hot, ff_hot_wcs and ss_cold_bcs.
      - met
    * - R4
      - A second search without reset starts from the old code, because only reset
@@ -73,9 +83,12 @@ to ``doc/runs/``; bench names refer to ``signoff/bullseyevco.toml``.
      - costs margin; a part would land on a wrong band silently
      - Counter cleared through the synchronised gate; cal_fail on a missing or
        stale acknowledgement, a count outside 64-480, or first two counts not
-       moving 4 the expected way. The divider free-runs at 337-422 MHz at its
-       output (divider bench without input, every corner), above the 300 MHz
-       that 480 counts stand for, so a dead tank gives an implausible count.
+       moving 4 the expected way. In scratch runs of the divider bench with
+       its input removed (not recorded) the divider free-ran at 337-422 MHz at
+       its output at every corner and crossing, above the 300 MHz that 480
+       counts stand for, so a dead tank gives an implausible count.
+       ``make r6-divider``: divides 0.45 Vpp at 800 and 1050 MHz at every
+       corner and crossing.
      - tests/rtl/band_search_fail_tb.sv (search_flags row). The logic bench
        around the model is not built yet.
      - logic fixed; model bench pending
@@ -86,8 +99,8 @@ to ``doc/runs/``; bench names refer to ``signoff/bullseyevco.toml``.
      - Varactor bias rppd 2 kohm (45 ns), vbvar sink 100 uA, search waits 16
        reference cycles, benches raise cal_start with en.
      - calibration bench, cal_start with en, prints the four window counts:
-       370, 362, 365, 369 at ff_hot, high side, ending on code 8 at 926.6 MHz
-       (0.9 MHz off). A late start for comparison was not run.
+       364, 372, 368 and 370 at ff_hot, high side, ending on code 5 at
+       924.6 MHz (1.1 MHz off). A late start for comparison was not run.
      - met
    * - R8
      - A model fitted from bank, varactor and core alone leaves out the divider,
@@ -103,10 +116,15 @@ to ``doc/runs/``; bench names refer to ``signoff/bullseyevco.toml``.
      - risks tuning_down
      - Range specified at the vco_var ports with swing: at least 0.78 pF one way
        and 0.70 pF the other.
-     - ``make r9-varactor`` at ss_cold, 0.6 V peak differential swing: 0.774,
-       1.610 and 2.482 pF at 0.2, 0.6 and 1.0 V, so +0.87 and -0.84 pF.
-       Tuning bench at every corner.
-     - met
+     - ``make r9-varactor``, 0.6 V peak differential swing: +0.95 and
+       -0.82 pF at tt, +1.03 and -0.83 pF at ss_cold, +0.93 and -0.74 pF at
+       ff_hot. ``make corners``: at least +0.85 and -0.74 pF at the three
+       crossings of CI, but -0.53 pF at ss_hot and +0.77 pF at ff_cold, where
+       ``make corners-tuning`` gives tuning_up 24.3 MHz at ss_hot. vbvar does
+       not follow the process (design notes, Varactor bias blind to the
+       process).
+     - met at the locked corners and the crossings of CI; open at ss_hot and
+       ff_cold, listed
    * - R10
      - A tuning sweep restarting from noise at each of its 48 points simulates
        14 us, and all benches about 180 us, against CI's 45 minutes.
@@ -114,10 +132,10 @@ to ``doc/runs/``; bench names refer to ``signoff/bullseyevco.toml``.
      - One continuous transient a sweep (tune outer, code inner, 60 ns a code,
        250 ns after a tune step), a seeded noise burst instead of a running
        noise source, ``minutes`` set on the long benches.
-     - ``make r10-timing``: 1 us of the whole circuit with d_cosim took 5.2 min
-       at tt and 7.2 min at ss_cold on a loaded machine; .ci/run on a clean
-       clone 52 min, bench times in the README.
-     - open: over the 45-minute CI budget
+     - ``make r10-timing``: 1 us of the whole circuit with d_cosim took 126 s
+       of CPU at tt and 122 s at ss_cold, beside five other simulations. See
+       X7 for CI.
+     - met (X7)
    * - S1
      - A range change starts a search while the tune voltage sits off centre;
        the search then picks a code for the wrong tune voltage and lands up to
@@ -138,3 +156,80 @@ to ``doc/runs/``; bench names refer to ``signoff/bullseyevco.toml``.
      - tests/rtl/band_search_fail_tb.sv, a retry after each failure (row
        search_flags).
      - fixed, passes
+   * - X1
+     - ff, 1.32 V, 85 C with cap wcs: band 833-926 MHz; ss, 1.08 V, -40 C with
+       cap bcs: 912-1008 MHz. Half the tank was MIM, whose corner is
+       independent of the MOS corner.
+     - misses band_top and band_bottom at the MIM crossings
+     - The 3.4 pF MIM padding became NMOS drain junction, which moves against
+       the core's gate capacitance; plan re-centred; the MIM crossings and ff at
+       1.08 V are corners of ``signoff/crossings.toml`` in CI.
+     - band bench: top 950.8-964.2 MHz and bottom 856.8-879.4 MHz over the
+       locked corners and the three crossings, steps 4.33-8.13 MHz. ``make
+       corners`` adds ss_hot and ff_cold: 954.6 and 955.9 MHz, 857.1 and
+       876.0 MHz.
+     - met
+   * - X2
+     - A code whose loop gain has fallen below one still gives about 27 clean
+       cycles in the last 30 ns of its segment, and the frequency figures took
+       them without a swing check.
+     - a dying oscillator passes the band and tuning rows
+     - A segment's frequency is taken only while its swing is at least 0.8 Vpp
+       in both halves of the window and falls by no more than 2 % between them.
+     - tests/test_post.py: a decaying sine (tests/cases/decaying_915mhz.data)
+       and a stepped sweep with a decaying code must fail.
+     - fixed, passes
+   * - X3
+     - ff at 1.08 V, 85 C: the tail cascode kept about 10 mV, and the vtail
+       ripple could put it in triode every cycle.
+     - risks pushing and swing at low supply
+     - The least V_DS - V_DSAT over the last 40 ns is reported for both tail
+       devices and the sink cascode. Cascodes at 0.13 um, master resistor
+       2.0 kohm, vtail filter 9.2 pF.
+     - ``make r1-headroom`` at every corner and crossing, codes 0 and 15: at
+       least 39 mV (switch) and 40 mV (cascode) at ss_cold_bcs, 47 mV on the
+       cascode at ff_hot_low. Pushing at most 9.4 MHz/V at every corner and
+       crossing (pushing bench, ``make corners``).
+     - met
+   * - X4
+     - The divider's master load was 3 % longer only so that the simulator left
+       its balanced state.
+     - a product asymmetry for the simulator
+     - Equal loads in the divider; the benches alone tip it with a 2 uA kick
+       into one master node (benches/divider.sp, benches/harness.spice,
+       benches/calibration_circuit.spice).
+     - ``make r6-divider`` at every corner and crossing: divides at 0.45 and
+       1.4 Vpp, 800 and 1050 MHz.
+     - fixed
+   * - X5
+     - Trapezoidal steps read the frequency low, half of a band margin at the
+       time.
+     - hides numerical error in absolute figures
+     - One 35 ps step limit for the oscillator benches, its error stated beside
+       the absolute figures in the README.
+     - ``make step-halving``: the band at tt reads 958.82 and 868.90 MHz at
+       35 ps and 960.74 and 870.67 MHz at 17.5 ps, so 0.20 % higher; with the
+       error in the square of the step, the 35 ps figures read about 0.27 %
+       (2.6 MHz) low. The steps move by 0.02 MHz.
+     - stated
+   * - X6
+     - Band search: a part with 3 MHz steps can be flagged as failed, a
+       divided-by-8 clock passes, cal_start and high_side enter without a
+       synchroniser, cal_start held through reset starts a search, and an
+       out-of-reach target is not flagged.
+     - risks calibration in use
+     - Not built yet.
+     - None yet.
+     - open, listed
+   * - X7
+     - CI used about 325 CPU-minutes (50 min on 8 cores), past a 2-core
+       machine's 120 minutes.
+     - blocks CI
+     - Fewer devices per simulated microsecond (bias 76 to 31 transistors,
+       divider 52 to 28 and 11 resistors, bank switch-node resistors 30 to 8,
+       kit cells only where a signal enters an analog block), fingers merged
+       in the extracted netlists, holds sized to the measured settling, a 35 ps
+       step limit, and the configurations signed off side by side.
+     - ``.ci/run`` on a clean clone of commit 9aa3c0a: 20 min 35 s on 8 cores,
+       153.5 CPU-minutes; bench times in the README.
+     - met

@@ -26,49 +26,85 @@ at 0.6 V tune, and the receiver's loop takes it from there.
 
 ## Results
 
-Figures come from one `signoff run` on the schematic (transistors with junction
-areas and the estimated wire loads in `design/vco_osc.spice`), commit caf4c8c,
-2026-12-19. None comes from an extracted layout or from the model yet. Mismatch
+Every figure below comes from transistors. The core, the bank and the varactors
+run as netlists extracted from their layout (Magic, capacitance only, each
+device's fingers merged by `layout/merge_fingers.py`), with the tank bus's
+resistance estimated from the drawn widths (0.2 ohm a side beside the coil). The
+bias block and the divider run as schematics, and the coil is its lumped model.
+None comes from the Verilog-A model, which is not built yet.
+
+The first table is the CI run (`.ci/run` on a clean clone of commit 9aa3c0a,
+2026-12-20): `signoff/bullseyevco.toml` at the locked corners and
+`signoff/crossings.toml` at the MIM crossings and at ff, 1.08 V, 85 C. Mismatch
 rows take 10 fixed seeds at tt and give the worst sample.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| startup: enable to 0.8 Vpp, codes 0 and 15 | at most 200 ns | 16.1 | 22.6 | 13.7 |
-| swing, codes 0 and 15 | at least 0.8 Vpp | 1.41 | 1.38 | 1.43 |
-| swing_mismatch, 10 seeds | at least 0.8 Vpp | 1.38 | | |
-| bias_startup: tail within 10 % | at most 100 ns | 50.6 | 65.9 | 38.2 |
-| tuning_up, worst code | at least 28 MHz | 39.9 | 40.8 | 36.1 |
-| tuning_down, worst code | at least 28 MHz | 38.8 | 39.8 | 40.8 |
-| band_top, code 0 at 0.6 V | at least 940 MHz | 964.7 | 955.2 | 978.0 |
-| band_bottom, code 15 at 0.6 V | at most 890 MHz | 870.3 | 855.4 | 887.1 |
-| band_step_min | at least 3 MHz | 5.54 | 5.59 | 5.32 |
-| band_step_max | at most 10 MHz | 7.45 | 8.39 | 6.94 |
-| band_step_min_mismatch, 10 seeds | at least 3 MHz | 5.48 | | |
-| band_step_max_mismatch, 10 seeds | at most 10 MHz | 7.48 | | |
-| calibration_typical, low / high range | at most 15 MHz | 0.58 / 2.04 | | |
-| calibration, low / high range | at most 15 MHz | 0.58 / 2.04 | 0.39 / 0.49 | 0.78 / 0.87 |
-| pushing, code 8 at 0.6 V | at most 25 MHz/V | 16.0 | 18.4 | 14.7 |
-| power, oscillating | at most 9 mW | 6.98 | | |
-| model_agreement | at most 0.8 % | not built | | |
-| phase_noise at 1 MHz, Leeson estimate (stretch) | at most -122 dBc/Hz | -129.0 | -130.0 | -127.9 |
-| logic_failures, logic_cases, logic_reset | 0, at least 100, 0 | not built | | |
-| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 ns, at most 0 | not built | | |
-| search_flags (the project's own row) | 0 failed cases | 0 of 30 | | |
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot_wcs | ss_cold_bcs | ff_hot_low |
+|---|---|---|---|---|---|---|---|
+| startup: enable to 0.8 Vpp, codes 0 and 15 | at most 200 ns | 45.3 | 58.1 | 28.6 | 26.7 | 53.5 | 43.1 |
+| swing, codes 0 and 15 | at least 0.8 Vpp | 1.29 | 1.30 | 1.28 | 1.08 | 1.48 | 1.22 |
+| swing_mismatch, 10 seeds | at least 0.8 Vpp | 1.26 | | | | | |
+| bias_startup: tail within 10 % | at most 100 ns | 41.0 | 62.8 | 41.3 | | | |
+| tuning_up, worst code | at least 28 MHz | 40.8 | 41.5 | 36.1 | | | |
+| tuning_down, worst code | at least 28 MHz | 47.1 | 50.2 | 46.6 | | | |
+| band_top, code 0 at 0.6 V | at least 940 MHz | 958.8 | 964.2 | 953.3 | 956.2 | 958.9 | 950.7 |
+| band_bottom, code 15 at 0.6 V | at most 890 MHz | 868.9 | 863.8 | 873.2 | 856.8 | 879.4 | 871.1 |
+| band_step_min | at least 3 MHz | 4.85 | 5.41 | 4.33 | 5.32 | 4.35 | 4.33 |
+| band_step_max | at most 10 MHz | 7.20 | 8.13 | 6.29 | 7.99 | 6.25 | 6.28 |
+| band_step_min_mismatch, 10 seeds | at least 3 MHz | 4.78 | | | | | |
+| band_step_max_mismatch, 10 seeds | at most 10 MHz | 7.33 | | | | | |
+| calibration_typical, low / high range | at most 15 MHz | 3.63 / 0.41 | | | | | |
+| calibration, low / high range | at most 15 MHz | 3.63 / 0.41 | 2.25 / 1.06 | 1.07 / 1.09 | | | |
+| pushing, code 8 at 0.6 V | at most 25 MHz/V | 4.01 | 9.40 | 1.92 | 8.34 | 3.05 | 7.96 |
+| power, oscillating | at most 9 mW | 6.22 | | | | | |
+| model_agreement | at most 0.8 % | not built | | | | | |
+| phase_noise at 1 MHz, Leeson estimate (stretch) | at most -122 dBc/Hz | -128.0 | -129.1 | -127.1 | | | |
+| logic_failures, logic_cases, logic_reset | 0, at least 100, 0 | not built | | | | | |
+| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 ns, at most 0 | not built | | | | | |
+| search_flags (the project's own row) | 0 failed cases | 0 | | | | | |
+
+The calibration lands on codes 8 and 5 at tt and ss_cold and on 9 and 5 at
+ff_hot (low and high range), after the window counts that the calibration bench
+prints as count_bit3 to count_bit0.
+
+The second table holds the rows that CI does not run at the crossings, from
+`make corners` and `make corners-tuning` on commit 2453937 (`doc/runs/`), with
+ss at 1.32 V, 85 C (ss_hot) and ff at 1.32 V, -40 C (ff_cold) beside them.
+
+| Row | Limit | ff_hot_wcs | ss_cold_bcs | ff_hot_low | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| bias_startup | at most 100 ns | 13.9 | 57.0 | 48.6 | 40.4 | 29.2 |
+| tuning_up, worst code | at least 28 MHz | 45.1 | 37.3 | 42.1 | **24.3, missed** | 55.4 |
+| tuning_down, worst code | at least 28 MHz | 43.7 | 49.2 | 42.9 | 52.7 | 38.7 |
+| startup / swing | 200 ns / 0.8 Vpp | | | | 41.8 / 1.33 | 31.8 / 1.30 |
+| band_top / band_bottom | 940 / 890 MHz | | | | 954.6 / 857.1 | 955.9 / 876.0 |
+| band_step_min / band_step_max | 3 / 10 MHz | | | | 5.24 / 7.83 | 4.33 / 6.28 |
+| pushing | at most 25 MHz/V | | | | 4.03 | 1.30 |
+
+tuning_up misses at ss_hot, because the varactor bias follows the temperature
+but not the process (see `doc/design_notes.rst`); it is listed in
+`signoff/pending`.
+
+Every oscillator bench runs trapezoidal steps of at most 35 ps, which read the
+frequency about 0.27 % (2.6 MHz at 960 MHz) low: halving the step raised the
+band at tt by 0.20 % (`make step-halving`), and the error goes with the square of
+the step. The figures above are as simulated. The steps between codes move by
+0.02 MHz.
 
 The phase-noise figure is an estimate by Leeson's formula, with the noise current
 across the tank from .noise at the biased operating point, not a simulation of
-phase noise. The bench reads frequency 0.16 % (1.5 MHz) low against a 5 ps step
-limit, a bias shared by every code (see the design notes).
+phase noise.
 
 ![Band at 0.6 V tune](doc/band.png)
 ![Tuning at ss_cold](doc/tuning_ss_cold.png)
 
-The calibration lands on codes 9 and 6 at tt, 7 and 4 at ss_cold, and 12 and 8
-at ff_hot (low and high range), after window counts that the calibration bench
-prints as count_bit3 to count_bit0.
-
 The plots are written by `scripts/plot_curves.py` (it needs matplotlib) from the
-same run.
+CI run above; the core, bank and varactors in it were extracted.
+
+![Core layout](doc/layout_vco_core.png)
+![Bank layout](doc/layout_vco_bank.png)
+![Varactor layout](doc/layout_vco_var.png)
+
+The layout pictures are drawn by `make layout-pictures`.
 
 ## Using the oscillator
 
@@ -95,7 +131,7 @@ The analog top is `design/vco_osc.spice`; the band search is `rtl/band_search.sv
 | cal_done | out | low while a search runs. While it is low the loop must hold vtune at 0.6 V, and it must get there within the search's first 16 reference cycles (0.8 us) |
 | cal_fail | out | valid while cal_done is high; a new search clears it |
 
-A search takes 168 reference cycles (8.4 us). It counts rising edges of clk_div
+A search takes 165 reference cycles (8.25 us). It counts rising edges of clk_div
 over 32 reference cycles for each bit and keeps a bit while the count is at least
 the target, so it ends on the highest code whose frequency is still at or above
 905.0 or 925.0 MHz. A search fails, and ends at once with code 1000 and both
@@ -106,55 +142,68 @@ in the direction of the code change.
 ## Running it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE d_cosim
-(its `ivlng.so`), Icarus Verilog 13, Python 3.11 and `signoff`, the project's
-sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
-off; `SIGNOFF OPEN` means every miss is on the pending list in `signoff/pending`.
+(its `ivlng.so`), Icarus Verilog 13, KLayout, Magic, Netgen, Python 3.11 and
+`signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from
+`signoff run` is signed off; `SIGNOFF OPEN` means every miss is on the pending
+list in `signoff/pending`.
 
-The main job, the calibration at typical for both ranges, prints the final codes
-and frequencies:
+The main job, the calibration at typical for both ranges, draws and extracts the
+layout first and then prints the final codes and frequencies. It takes about
+20 minutes, the two runs side by side:
 
     make calibrate
 
-The tests (pytest, the band search's Icarus benches, then `signoff run` on
-`signoff/bullseyevco.toml`):
+The tests (pytest, the band search's Icarus benches, then `signoff run` on the
+five configurations side by side, each to its log in `build/logs/`):
 
     make test
 
 Both commands install the Python packages into `build/venv` on first use.
 `.ci/run` installs the system packages, checks for the tools above and runs
 `make test`.
-`make review-runs` and `make r10-timing` repeat the design-review runs in
-`doc/runs/`.
+
+The drawn blocks are built, never committed. `make layout` draws the core, bank
+and varactors with the kit's PCells into `build/layout/`, and `make extracted`
+extracts them through `signoff extract` and merges each device's fingers into
+`build/merged/`. The configurations `signoff/vco_core.toml`, `vco_bank.toml` and
+`vco_var.toml` run DRC, LVS and one row on each drawn block, and the bank's two
+planted faults (a layout short and a bit built from three units) must be caught.
+
+The design-review runs and the crossed corners are make targets outside CI, each
+recorded in `doc/runs/`: `make review-runs` (r1-headroom, r3-tank, r9-varactor,
+r6-divider), `make corners`, `make corners-tuning`, `make step-halving` and
+`make r10-timing`.
 
 ## Run times
 
-Wall time of each run in the `signoff run` above, with eight simulations sharing
-the eight cores. Each sweep is one continuous transient.
+CI on a clean clone of commit 9aa3c0a took 20 min 35 s on 8 cores and used
+153.5 CPU-minutes (9096 s user and 112 s system, as `/usr/bin/time` reported for
+`.ci/run`), against 30 minutes and 200 CPU-minutes. The five configurations run
+side by side, so more simulations than cores run at first, and each run's wall
+time below is longer than its own CPU time.
 
 | Bench | Simulated | Runs | Wall time a run |
 |---|---|---|---|
-| calibration | 8.75 us | 6 (3 corners, 2 ranges) | 34-38 min |
-| tuning | 3.6 us | 3 | 14 min |
-| band | 1.3 us | 13 (3 corners, 10 seeds) | 4.4-6.1 min |
-| startup | 2 x 0.3 us | 13 | 2.5-2.9 min |
-| pushing | 0.7 us | 3 | 2.0-2.6 min |
-| bias_startup | 0.4 us | 3 | 1.7 min |
-| power | 0.35 us | 1 | 1.2 min |
-| phase_noise | 0.3 us and .noise | 3 | 1.0-1.2 min |
+| calibration | 8.5 us, the search in d_cosim | 6 (3 corners, 2 ranges) | 16-19 min |
+| tuning | 3.05 us | 3 | 3.7-5.0 min |
+| band | 1.3 us | 16 (6 corners, 10 seeds) | 1.2-3.0 min |
+| r9_varactor (vco_var) | 0.3 us | 6 | 2.7-2.9 min |
+| pushing | 0.6 us | 6 | 0.7-1.6 min |
+| startup | 2 x 0.18 us | 16 | 0.4-1.1 min |
+| bias_startup | 0.3 us | 3 | 0.4 min |
+| power | 0.35 us | 1 | 0.4 min |
+| phase_noise | 0.3 us and .noise | 3 | 0.4 min |
 
 `make r10-timing` times 1 us of the whole circuit with the band search in
-d_cosim: 5.2 min at tt and 7.2 min at ss_cold, while the machine ran eight other
-simulations (`doc/runs/r10_timing.txt`). The whole `signoff run` took 58 min on
-8 cores in the work tree, and `.ci/run` on a clean clone took 52 min (commit
-addb01f), both over the 45-minute budget of CI. The six calibration runs are the long
-pole, at about 190 transistors for 8.75 us each, and signoff starts them after
-the benches of the rows listed before them.
+d_cosim: 126 s of CPU at tt and 122 s at ss_cold, beside five other
+simulations (`doc/runs/r10_timing.txt`).
 
 ## Status
 
 What is not met or not built yet stands in `signoff/pending`, and `signoff run`
-prints it. The layout of core, bank and varactors, the Verilog-A model, the
-logic's model bench and flow, the planted faults and the ss_hot and ff_cold
-sweep are not built yet. The design-review findings and their runs are in
+prints it. The Verilog-A model, the logic's model bench and flow, the band
+search's repairs from the second review, the fault that moves a model figure and
+the fault in the band search are not built yet. tuning_up misses at ss_hot,
+outside the corners of CI. The design-review findings and their runs are in
 `doc/design_review.rst`, the design failures met so far in
 `doc/design_notes.rst`.
