@@ -89,26 +89,27 @@ Xtail_filter vtail vss cap_cmim w=78u l=78u
 * 51/0.5: five times the reference diode, short to keep ref_line fast
 Xdivider_source ibias_div ref_line vdd vdd sg13_lv_pmos w=51u l=0.5u ng=17
 
-* Build a flat V0 and subtract a PMOS threshold for vbvar
+* Build V0 and subtract a PMOS threshold for vbvar
 * vbvar = V0 - V_SG(Xvaractor_replica) is held by a loop: the replica takes
 * the current of Xsense_sink only when vbvar is right, and sense drives the
-* follower. V0 must not move with the MOS process, so that vbvar follows the
-* replica's threshold alone. It is taken from vx, where the PTAT current meets
-* two loads: Xv0_top and Xv0_bottom, and the pnp behind Xv0_emitter_resistor.
-* The pnp's V_EB falls with temperature and the PTAT current rises, so V0
-* stays between 0.59 and 0.66 V at every corner and crossing, while the
-* replica's V_SG moves 140 mV between them.
-* Note that vx must stay above V_EB at -40 C, where the pnp nearly turns off.
+* follower. The replica alone gives vbvar the process term the varactor needs,
+* about 1.5 times over, so V0 carries a third of the replica's process term,
+* and it is otherwise flat. vx sums three parts: the PTAT current, the
+* reference current (a copy of an NMOS V_GS, which follows the process) and a
+* share of the pnp's V_EB, which falls with temperature. V0 is a tap on vx.
+* The pnp nearly turns off at -40 C, so vx must stay above its V_EB there.
 * 8/2: 16 uA PTAT copy, twin of the mirror diode
 * A larger copy loads ptat_gate and slows the PTAT loop at enable (16/4 took
 * bias_startup from 49 to 93 ns at ff_hot_low).
 Xv0_source vx ptat_gate vdd vdd sg13_lv_pmos w=8u l=2u ng=2
-* 0.5/21 um, 0.5/177.5 um: 10.7 and 90 kohm, V0 = 0.83 of vx, 0.63 V at tt
-Xv0_top vx v0 vss rppd w=0.5u l=21u b=0
-Xv0_bottom v0 vss vss rppd w=0.5u l=177.5u b=0
-* 0.5/54 um: 27.5 kohm, 4.2 uA into the pnp at tt, sets the V_EB share of vx
-Xv0_emitter_resistor vx emitter vss rppd w=0.5u l=54u b=0
-* 20x20 um: large emitter for a low V_EB (0.64 V at 4.2 uA), more room above it
+* 45.6/2: 26 uA reference copy, sets the process share of V0
+Xv0_reference vx ref_line vdd vdd sg13_lv_pmos w=45.6u l=2u ng=8
+* 0.5/9.4 um, 0.5/41.6 um: 4.9 and 21.3 kohm, V0 = 0.79 of vx, 0.63 V at tt
+Xv0_top vx v0 vss rppd w=0.5u l=9.4u b=0
+Xv0_bottom v0 vss vss rppd w=0.5u l=41.6u b=0
+* 0.5/41.3 um: 21.1 kohm, 7.3 uA into the pnp at tt, sets the V_EB share of vx
+Xv0_emitter_resistor vx emitter vss rppd w=0.5u l=41.3u b=0
+* 20x20 um: large emitter for a low V_EB (0.65 V at 7.3 uA), more room above it
 Xv0_pnp vss vss emitter pnpMPA a=400p p=80u
 * 20/1: varactor replica, weak inversion at 4.6 uA
 Xvaractor_replica sense vbvar v0 v0 sg13_lv_pmos w=20u l=1u ng=2
