@@ -110,8 +110,30 @@ Varactor bias blind to the process
    alike at 27 C (an .op of the bias block, not recorded) and follows only the
    temperature, by 0.9 mV/C. The locked corners pair ss with cold and ff with
    hot, where the temperature slope stands in for the missing process term, so
-   they pass. The fix is a V0 that is flat over the process, with a smaller
-   temperature slope. It is not built yet, and the row is listed as unmet.
+   they pass.
+
+   The vbvar each corner needs was found first, with vco_var (extracted)
+   biased from an ideal source as a probe: about 0.15 V at ss_cold, 0.225 V at
+   tt, 0.21 V at ss_hot, 0.245 V at ff_cold and 0.305 V at the ff_hot corners.
+   That is 48 mV above tt at ff and below it at ss, and 0.48 mV/C. The
+   replica's V_SG alone spreads 50 mV each way over the process and falls
+   0.41 mV/C, so a flat V0 was built first: the PTAT current into a resistor
+   tap, summed at vx with a share of a pnp's V_EB (pnpMPA, 20x20 um). It met
+   R9 at all eight corners, but band_top at ss_hot fell from 954.6 to 936.9 MHz
+   (make corners), because the varactor at 0.6 V now held 1.76 pF there
+   instead of 1.48 pF. At ss_hot vbvar must sit between about 0.228 V
+   (band_top 940 MHz) and 0.245 V (fall 0.70 pF). V0 therefore keeps a third
+   of the replica's process term from a copy of the reference current into vx
+   (Xv0_reference), which narrows vbvar's process spread at 85 C from about
+   100 to 75 mV. vbvar is now 0.159, 0.229 and 0.314 V at ss_cold, tt and
+   ff_hot, 0.237 V at ss_hot and 0.239 V at ff_cold (.op of the bias block).
+   The bias block holds 32 PSP transistors, 3 rppd more than before and the
+   pnp.
+
+Bias start-up slowed by a PTAT copy
+   The first PTAT copy for V0 was 16/4, four times the gate area of the mirror
+   diode, and it slowed the PTAT loop at enable: bias_startup went from 49 to
+   93 ns at ff_hot_low. The copy is now 8/2, a twin of the diode.
 
 Code 0 read high at ss_cold
    With 22 pF of coupling behind 2 kohm, the varactor gates took about 55 ns to

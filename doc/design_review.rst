@@ -116,15 +116,13 @@ README names.
      - risks tuning_down
      - Range specified at the vco_var ports with swing: at least 0.78 pF one way
        and 0.70 pF the other.
-     - ``make r9-varactor``, 0.6 V peak differential swing: +0.95 and
-       -0.82 pF at tt, +1.03 and -0.83 pF at ss_cold, +0.93 and -0.74 pF at
-       ff_hot. ``make corners``: at least +0.85 and -0.74 pF at the three
-       crossings of CI, but -0.53 pF at ss_hot and +0.77 pF at ff_cold, where
-       ``make corners-tuning`` gives tuning_up 24.3 MHz at ss_hot. vbvar does
-       not follow the process (design notes, Varactor bias blind to the
-       process).
-     - met at the locked corners and the crossings of CI; open at ss_hot and
-       ff_cold, listed
+     - ``make r9-varactor``, 0.6 V peak differential swing: +0.94 and
+       -0.84 pF at tt, +1.00 and -0.86 pF at ss_cold, +0.90 and -0.78 pF at
+       ff_hot. ``make corners``: at least +0.82 and -0.73 pF at the five
+       crossings (ff_hot_low and ss_hot), and ``make corners-tuning`` gives
+       tuning_up 34.3 MHz at ss_hot. vbvar follows the replica's threshold over
+       the process (design notes, Varactor bias blind to the process).
+     - met
    * - R10
      - A tuning sweep restarting from noise at each of its 48 points simulates
        14 us, and all benches about 180 us, against CI's 45 minutes.
@@ -164,10 +162,10 @@ README names.
      - The 3.4 pF MIM padding became NMOS drain junction, which moves against
        the core's gate capacitance; plan re-centred; the MIM crossings and ff at
        1.08 V are corners of ``signoff/crossings.toml`` in CI.
-     - band bench: top 950.8-964.2 MHz and bottom 856.8-879.4 MHz over the
-       locked corners and the three crossings, steps 4.33-8.13 MHz. ``make
-       corners`` adds ss_hot and ff_cold: 954.6 and 955.9 MHz, 857.1 and
-       876.0 MHz.
+     - band bench (review configuration): top 947.9-962.1 MHz and bottom
+       857.8-876.9 MHz over the locked corners and the three crossings, steps
+       4.30-8.12 MHz. ``make corners`` adds ss_hot and ff_cold: 942.7 and
+       968.2 MHz, 847.6 and 886.0 MHz.
      - met
    * - X2
      - A code whose loop gain has fallen below one still gives about 27 clean

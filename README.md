@@ -67,22 +67,23 @@ ff_hot (low and high range), after the window counts that the calibration bench
 prints as count_bit3 to count_bit0.
 
 The second table holds the rows that CI does not run at the crossings, from
-`make corners` and `make corners-tuning` on commit 2453937 (`doc/runs/`), with
+`make corners` and `make corners-tuning` on commit d41dd65 (`doc/runs/`), with
 ss at 1.32 V, 85 C (ss_hot) and ff at 1.32 V, -40 C (ff_cold) beside them.
 
 | Row | Limit | ff_hot_wcs | ss_cold_bcs | ff_hot_low | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| bias_startup | at most 100 ns | 13.9 | 57.0 | 48.6 | 40.4 | 29.2 |
-| tuning_up, worst code | at least 28 MHz | 45.1 | 37.3 | 42.1 | **24.3, missed** | 55.4 |
-| tuning_down, worst code | at least 28 MHz | 43.7 | 49.2 | 42.9 | 52.7 | 38.7 |
-| startup / swing | 200 ns / 0.8 Vpp | | | | 41.8 / 1.33 | 31.8 / 1.30 |
-| band_top / band_bottom | 940 / 890 MHz | | | | 954.6 / 857.1 | 955.9 / 876.0 |
-| band_step_min / band_step_max | 3 / 10 MHz | | | | 5.24 / 7.83 | 4.33 / 6.28 |
-| pushing | at most 25 MHz/V | | | | 4.03 | 1.30 |
+| bias_startup | at most 100 ns | 14.6 | 53.3 | 66.1 | 45.3 | 33.3 |
+| tuning_up, worst code | at least 28 MHz | 44.1 | 39.7 | 44.5 | 34.3 | 45.5 |
+| tuning_down, worst code | at least 28 MHz | 44.6 | 47.1 | 40.9 | 45.3 | 47.8 |
+| startup / swing | 200 ns / 0.8 Vpp | | | | 45.4 / 1.31 | 34.0 / 1.31 |
+| band_top / band_bottom | 940 / 890 MHz | | | | 942.7 / 847.6 | 968.2 / 886.0 |
+| band_step_min / band_step_max | 3 / 10 MHz | | | | 5.11 / 7.68 | 4.43 / 6.58 |
+| pushing | at most 25 MHz/V | | | | 0.88 | 8.13 |
 
-tuning_up misses at ss_hot, because the varactor bias follows the temperature
-but not the process (see `doc/design_notes.rst`); it is listed in
-`signoff/pending`.
+band_top at ss_hot and band_bottom at ff_cold have the least room, because the
+varactor bias that centres the tuning range there also sets the varactor's
+capacitance at 0.6 V (see `doc/design_notes.rst`, Varactor bias blind to the
+process).
 
 Every oscillator bench runs trapezoidal steps of at most 35 ps, which read the
 frequency about 0.27 % (2.6 MHz at 960 MHz) low: halving the step raised the
@@ -203,7 +204,6 @@ simulations (`doc/runs/r10_timing.txt`).
 What is not met or not built yet stands in `signoff/pending`, and `signoff run`
 prints it. The Verilog-A model, the logic's model bench and flow, the band
 search's repairs from the second review, the fault that moves a model figure and
-the fault in the band search are not built yet. tuning_up misses at ss_hot,
-outside the corners of CI. The design-review findings and their runs are in
-`doc/design_review.rst`, the design failures met so far in
+the fault in the band search are not built yet. The design-review findings and
+their runs are in `doc/design_review.rst`, the design failures met so far in
 `doc/design_notes.rst`.
