@@ -92,11 +92,12 @@ Xdivider_source ibias_div ref_line vdd vdd sg13_lv_pmos w=51u l=0.5u ng=17
 * Build V0 and subtract a PMOS threshold for vbvar
 * vbvar = V0 - V_SG(Xvaractor_replica) is held by a loop: the replica takes
 * the current of Xsense_sink only when vbvar is right, and sense drives the
-* follower. The replica alone gives vbvar the process term the varactor needs,
-* about 1.5 times over, so V0 carries a third of the replica's process term,
-* and it is otherwise flat. vx sums three parts: the PTAT current, the
-* reference current (a copy of an NMOS V_GS, which follows the process) and a
-* share of the pnp's V_EB, which falls with temperature. V0 is a tap on vx.
+* follower. The replica alone would move vbvar over the process about 1.5
+* times as far as the varactor range and band_top at ss_hot allow, so V0
+* carries a third of the replica's process term and is otherwise flat. vx
+* sums three parts: the PTAT current, the reference current (a copy of an NMOS
+* V_GS, which follows the process) and a share of the pnp's V_EB, which falls
+* with temperature. V0 is a tap on vx.
 * The pnp nearly turns off at -40 C, so vx must stay above its V_EB there.
 * 8/2: 16 uA PTAT copy, twin of the mirror diode
 * A larger copy loads ptat_gate and slows the PTAT loop at enable (16/4 took

@@ -127,8 +127,11 @@ Varactor bias blind to the process
    (Xv0_reference), which narrows vbvar's process spread at 85 C from about
    100 to 75 mV. vbvar is now 0.159, 0.229 and 0.314 V at ss_cold, tt and
    ff_hot, 0.237 V at ss_hot and 0.239 V at ff_cold (.op of the bias block).
-   The bias block holds 32 PSP transistors, 3 rppd more than before and the
-   pnp.
+   The bias block holds 32 PSP transistors, 2 rppd more than before and the
+   pnp. Pushing rose to 14.3 MHz/V at ff_hot_low (8.0 before, limit 25),
+   because vx sits only 0.28 V below the 1.08 V supply there, and the two
+   copies into it lose output resistance: vbvar moves 190 mV/V near 1.08 V
+   against 60 mV/V near 1.32 V (.op at ff_hot_low).
 
 Bias start-up slowed by a PTAT copy
    The first PTAT copy for V0 was 16/4, four times the gate area of the mirror
