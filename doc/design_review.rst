@@ -30,9 +30,9 @@ README names.
        capacitance), gates biased through rppd from the vbp replica.
      - ``make r1-headroom`` at every corner and crossing, codes 0 and 15, the
        least V_DS - V_DSAT over the last 40 ns while oscillating: 39 mV on the
-       tail switch and 40 mV on the tail cascode at ss_cold_bcs (3.37 mA),
-       47 mV on the cascode at ff_hot_low, 60 mV and 175 mV at tt (3.11 mA).
-       The startup bench at ss_cold reaches 0.8 Vpp in 58 ns.
+       tail switch and 43 mV on the tail cascode at ss_cold_bcs (3.37 mA),
+       50 mV on the cascode at ff_hot_low, 60 mV and 176 mV at tt (3.11 mA).
+       The startup bench at ss_cold reaches 0.8 Vpp in 62 ns.
      - met
    * - R2
      - Code 15 at ss_cold (843 MHz): the coil's Rp is 198 ohm, the tank with every
@@ -41,10 +41,10 @@ README names.
      - Tail 3.1 mA at tt and at least 2.4 mA at every corner (2.75 mA at
        ss_cold), reference within -20 % at ss_cold (-8 %).
      - startup bench at every corner and crossing, codes 0 and 15: at least
-       1.28 Vpp at the locked corners and 1.08 Vpp at ff_hot_wcs, 1.26 Vpp
+       1.27 Vpp at the locked corners and 1.08 Vpp at ff_hot_wcs, 1.25 Vpp
        for the worst of 10 mismatch seeds at tt. ``make r1-headroom``: tail
        3.11 mA at tt and 2.67 mA at ss_cold. ``make r3-tank``: the tank
-       without the core loses 5.49-5.60 mS at code 15 (179-182 ohm), and the
+       without the core loses 5.49-5.59 mS at code 15 (179-182 ohm), and the
        core_block row of ``signoff/vco_core.toml`` gives at least 17.77 mS
        (ff_hot_wcs), a loop gain of 3.2 at the rest point.
      - met
@@ -56,9 +56,9 @@ README names.
        bank) against the core's gate capacitance, LSB about 110 fF, code 0 near
        959 MHz at tt (see X1).
      - band bench at the locked corners and the three crossings of CI: steps
-       4.33-8.13 MHz, the largest at ss_cold. ``make r3-tank``: at code 0 the
-       tank holds 2.60 pF of gate, 3.49 pF of junction and 0.30 pF of MIM at
-       tt, and 6.45, 6.38, 6.30, 6.60 and 6.17 pF in all at tt, ss_cold,
+       4.30-8.12 MHz, the largest at ss_cold. ``make r3-tank``: at code 0 the
+       tank holds 2.63 pF of gate, 3.49 pF of junction and 0.32 pF of MIM at
+       tt, and 6.49, 6.49, 6.37, 6.56 and 6.34 pF in all at tt, ss_cold,
        ff_hot, ff_hot_wcs and ss_cold_bcs.
      - met
    * - R4
@@ -99,8 +99,8 @@ README names.
      - Varactor bias rppd 2 kohm (45 ns), vbvar sink 100 uA, search waits 16
        reference cycles, benches raise cal_start with en.
      - calibration bench, cal_start with en, prints the four window counts:
-       364, 372, 368 and 370 at ff_hot, high side, ending on code 5 at
-       924.6 MHz (1.1 MHz off). A late start for comparison was not run.
+       363, 371, 367 and 369 at ff_hot, high side, ending on code 4 at
+       928.2 MHz (2.5 MHz off). A late start for comparison was not run.
      - met
    * - R8
      - A model fitted from bank, varactor and core alone leaves out the divider,
@@ -162,9 +162,8 @@ README names.
      - The 3.4 pF MIM padding became NMOS drain junction, which moves against
        the core's gate capacitance; plan re-centred; the MIM crossings and ff at
        1.08 V are corners of ``signoff/crossings.toml`` in CI.
-     - band bench (review configuration): top 947.9-962.1 MHz and bottom
-       857.8-876.9 MHz over the locked corners and the three crossings, steps
-       4.30-8.12 MHz. ``make corners`` adds ss_hot and ff_cold: 942.7 and
+     - band bench: top 947.9-962.0 MHz and bottom 857.8-876.9 MHz over the
+       locked corners and the three crossings, steps 4.30-8.12 MHz. ``make corners`` adds ss_hot and ff_cold: 942.7 and
        968.2 MHz, 847.6 and 886.0 MHz.
      - met
    * - X2
@@ -185,9 +184,9 @@ README names.
        devices and the sink cascode. Cascodes at 0.13 um, master resistor
        2.0 kohm, vtail filter 9.2 pF.
      - ``make r1-headroom`` at every corner and crossing, codes 0 and 15: at
-       least 39 mV (switch) and 40 mV (cascode) at ss_cold_bcs, 47 mV on the
-       cascode at ff_hot_low. Pushing at most 9.4 MHz/V at every corner and
-       crossing (pushing bench, ``make corners``).
+       least 39 mV (switch) and 43 mV (cascode) at ss_cold_bcs, 50 mV on the
+       cascode at ff_hot_low. Pushing at most 14.3 MHz/V (ff_hot_low) at every
+       corner and crossing (pushing bench, ``make corners``).
      - met
    * - X4
      - The divider's master load was 3 % longer only so that the simulator left
@@ -228,6 +227,6 @@ README names.
        kit cells only where a signal enters an analog block), fingers merged
        in the extracted netlists, holds sized to the measured settling, a 35 ps
        step limit, and the configurations signed off side by side.
-     - ``.ci/run`` on a clean clone of commit 9aa3c0a: 20 min 35 s on 8 cores,
-       153.5 CPU-minutes; bench times in the README.
+     - ``.ci/run`` on a clean clone of commit 0b9bd3c: 17 min 30 s on 8 cores,
+       133.1 CPU-minutes; bench times in the README.
      - met

@@ -33,36 +33,36 @@ resistance estimated from the drawn widths (0.2 ohm a side beside the coil). The
 bias block and the divider run as schematics, and the coil is its lumped model.
 None comes from the Verilog-A model, which is not built yet.
 
-The first table is the CI run (`.ci/run` on a clean clone of commit 9aa3c0a,
+The first table is the CI run (`.ci/run` on a clean clone of commit 0b9bd3c,
 2026-12-20): `signoff/bullseyevco.toml` at the locked corners and
 `signoff/crossings.toml` at the MIM crossings and at ff, 1.08 V, 85 C. Mismatch
 rows take 10 fixed seeds at tt and give the worst sample.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_wcs | ss_cold_bcs | ff_hot_low |
 |---|---|---|---|---|---|---|---|
-| startup: enable to 0.8 Vpp, codes 0 and 15 | at most 200 ns | 45.3 | 58.1 | 28.6 | 26.7 | 53.5 | 43.1 |
-| swing, codes 0 and 15 | at least 0.8 Vpp | 1.29 | 1.30 | 1.28 | 1.08 | 1.48 | 1.22 |
-| swing_mismatch, 10 seeds | at least 0.8 Vpp | 1.26 | | | | | |
-| bias_startup: tail within 10 % | at most 100 ns | 41.0 | 62.8 | 41.3 | | | |
-| tuning_up, worst code | at least 28 MHz | 40.8 | 41.5 | 36.1 | | | |
-| tuning_down, worst code | at least 28 MHz | 47.1 | 50.2 | 46.6 | | | |
-| band_top, code 0 at 0.6 V | at least 940 MHz | 958.8 | 964.2 | 953.3 | 956.2 | 958.9 | 950.7 |
-| band_bottom, code 15 at 0.6 V | at most 890 MHz | 868.9 | 863.8 | 873.2 | 856.8 | 879.4 | 871.1 |
-| band_step_min | at least 3 MHz | 4.85 | 5.41 | 4.33 | 5.32 | 4.35 | 4.33 |
-| band_step_max | at most 10 MHz | 7.20 | 8.13 | 6.29 | 7.99 | 6.25 | 6.28 |
-| band_step_min_mismatch, 10 seeds | at least 3 MHz | 4.78 | | | | | |
-| band_step_max_mismatch, 10 seeds | at most 10 MHz | 7.33 | | | | | |
-| calibration_typical, low / high range | at most 15 MHz | 3.63 / 0.41 | | | | | |
-| calibration, low / high range | at most 15 MHz | 3.63 / 0.41 | 2.25 / 1.06 | 1.07 / 1.09 | | | |
-| pushing, code 8 at 0.6 V | at most 25 MHz/V | 4.01 | 9.40 | 1.92 | 8.34 | 3.05 | 7.96 |
-| power, oscillating | at most 9 mW | 6.22 | | | | | |
+| startup: enable to 0.8 Vpp, codes 0 and 15 | at most 200 ns | 48.8 | 62.2 | 30.9 | 27.9 | 55.8 | 46.7 |
+| swing, codes 0 and 15 | at least 0.8 Vpp | 1.29 | 1.29 | 1.27 | 1.08 | 1.47 | 1.22 |
+| swing_mismatch, 10 seeds | at least 0.8 Vpp | 1.25 | | | | | |
+| bias_startup: tail within 10 % | at most 100 ns | 45.7 | 62.5 | 51.4 | | | |
+| tuning_up, worst code | at least 28 MHz | 41.7 | 43.2 | 38.1 | | | |
+| tuning_down, worst code | at least 28 MHz | 46.3 | 48.6 | 45.0 | | | |
+| band_top, code 0 at 0.6 V | at least 940 MHz | 957.8 | 962.0 | 951.0 | 957.3 | 956.0 | 947.9 |
+| band_bottom, code 15 at 0.6 V | at most 890 MHz | 868.1 | 862.0 | 871.3 | 857.8 | 876.9 | 868.8 |
+| band_step_min | at least 3 MHz | 4.84 | 5.39 | 4.31 | 5.32 | 4.33 | 4.30 |
+| band_step_max | at most 10 MHz | 7.16 | 8.12 | 6.26 | 7.96 | 6.22 | 6.22 |
+| band_step_min_mismatch, 10 seeds | at least 3 MHz | 4.79 | | | | | |
+| band_step_max_mismatch, 10 seeds | at most 10 MHz | 7.26 | | | | | |
+| calibration_typical, low / high range | at most 15 MHz | 2.76 / 0.52 | | | | | |
+| calibration, low / high range | at most 15 MHz | 2.76 / 0.52 | 0.31 / 0.89 | 2.04 / 2.51 | | | |
+| pushing, code 8 at 0.6 V | at most 25 MHz/V | 1.89 | 3.72 | 1.75 | 4.26 | 1.54 | 14.3 |
+| power, oscillating | at most 9 mW | 6.24 | | | | | |
 | model_agreement | at most 0.8 % | not built | | | | | |
 | phase_noise at 1 MHz, Leeson estimate (stretch) | at most -122 dBc/Hz | -128.0 | -129.1 | -127.1 | | | |
 | logic_failures, logic_cases, logic_reset | 0, at least 100, 0 | not built | | | | | |
 | flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 ns, at most 0 | not built | | | | | |
 | search_flags (the project's own row) | 0 failed cases | 0 | | | | | |
 
-The calibration lands on codes 8 and 5 at tt and ss_cold and on 9 and 5 at
+The calibration lands on codes 8 and 5 at tt and ss_cold and on 8 and 4 at
 ff_hot (low and high range), after the window counts that the calibration bench
 prints as count_bit3 to count_bit0.
 
@@ -150,7 +150,7 @@ list in `signoff/pending`.
 
 The main job, the calibration at typical for both ranges, draws and extracts the
 layout first and then prints the final codes and frequencies. It takes about
-20 minutes, the two runs side by side:
+15 to 20 minutes, the two runs side by side:
 
     make calibrate
 
@@ -177,23 +177,23 @@ r6-divider), `make corners`, `make corners-tuning`, `make step-halving` and
 
 ## Run times
 
-CI on a clean clone of commit 9aa3c0a took 20 min 35 s on 8 cores and used
-153.5 CPU-minutes (9096 s user and 112 s system, as `/usr/bin/time` reported for
+CI on a clean clone of commit 0b9bd3c took 17 min 30 s on 8 cores and used
+133.1 CPU-minutes (7887 s user and 101 s system, as `/usr/bin/time` reported for
 `.ci/run`), against 30 minutes and 200 CPU-minutes. The five configurations run
 side by side, so more simulations than cores run at first, and each run's wall
 time below is longer than its own CPU time.
 
 | Bench | Simulated | Runs | Wall time a run |
 |---|---|---|---|
-| calibration | 8.5 us, the search in d_cosim | 6 (3 corners, 2 ranges) | 16-19 min |
-| tuning | 3.05 us | 3 | 3.7-5.0 min |
-| band | 1.3 us | 16 (6 corners, 10 seeds) | 1.2-3.0 min |
-| r9_varactor (vco_var) | 0.3 us | 6 | 2.7-2.9 min |
-| pushing | 0.6 us | 6 | 0.7-1.6 min |
-| startup | 2 x 0.18 us | 16 | 0.4-1.1 min |
+| calibration | 8.5 us, the search in d_cosim | 6 (3 corners, 2 ranges) | 14-16 min |
+| tuning | 3.05 us | 3 | 3.1-4.7 min |
+| band | 1.3 us | 16 (6 corners, 10 seeds) | 1.1-3.4 min |
+| r9_varactor (vco_var) | 0.3 us | 6 | 3.2-3.4 min |
+| pushing | 0.6 us | 6 | 0.6-2.2 min |
+| startup | 2 x 0.18 us | 16 | 0.4-1.5 min |
 | bias_startup | 0.3 us | 3 | 0.4 min |
-| power | 0.35 us | 1 | 0.4 min |
-| phase_noise | 0.3 us and .noise | 3 | 0.4 min |
+| power | 0.35 us | 1 | 0.3 min |
+| phase_noise | 0.3 us and .noise | 3 | 0.3 min |
 
 `make r10-timing` times 1 us of the whole circuit with the band search in
 d_cosim: 126 s of CPU at tt and 122 s at ss_cold, beside five other
