@@ -118,8 +118,8 @@ README names.
        and 0.70 pF the other.
      - ``make r9-varactor``, 0.6 V peak differential swing: +0.94 and
        -0.84 pF at tt, +1.00 and -0.86 pF at ss_cold, +0.90 and -0.78 pF at
-       ff_hot. ``make corners``: at least +0.82 and -0.73 pF at the five
-       crossings (ff_hot_low and ss_hot), and ``make corners-tuning`` gives
+       ff_hot. ``make corners``: at the five crossings, at least +0.82 pF
+       (ff_hot_low) and -0.73 pF (ss_hot), and ``make corners-tuning`` gives
        tuning_up 34.3 MHz at ss_hot. vbvar follows the replica's threshold over
        the process (design notes, Varactor bias blind to the process).
      - met
