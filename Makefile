@@ -50,10 +50,11 @@ build/rtl/%.pass: tests/rtl/%.sv tests/rtl/vco_model.sv rtl/band_search.sv
 # The kit's PCell library writes its preprocessed modules into the temporary
 # folder under fixed names and deletes them, so each run gets a folder of its
 # own, or two builds at once (sign-off's faults) take each other's files.
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+KLAYOUT = tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	klayout -zz $(1); status=$$?; rm -rf $$tmp; exit $$status
 
 layout:
-	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r layout/draw.py; status=$$?; rm -rf $$tmp; exit $$status
+	$(call KLAYOUT,-r layout/draw.py)
 
 # extract the drawn blocks with Magic through signoff, then merge each device's fingers
 DRAWN := vco_core vco_bank vco_var
@@ -66,7 +67,7 @@ extracted: layout $(VENV)/ready
 
 # redraw and save the layout pictures in doc/
 layout-pictures:
-	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -rd snapshot_folder=doc -r layout/draw.py; status=$$?; rm -rf $$tmp; exit $$status
+	$(call KLAYOUT,-rd snapshot_folder=doc -r layout/draw.py)
 
 # every configuration at once, each to its verdict, failing at the end if one failed.
 # The small configurations fill the cores that the six calibration runs leave.

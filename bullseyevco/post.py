@@ -242,7 +242,7 @@ def high_side(text):
     try:
         value = float(text)
     except (TypeError, ValueError):
-        raise WaveformError(f"SIGNOFF_HIGH_SIDE is {text!r}, not 0 or 1") from None
+        value = None
     if value not in (0.0, 1.0):
         raise WaveformError(f"SIGNOFF_HIGH_SIDE is {text!r}, not 0 or 1")
     return int(value)
