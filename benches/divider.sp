@@ -36,6 +36,8 @@ save v(div_out) v(inp) v(inn) v(vdd) i(vdd)
 tran 10p 520n 0 25p
 
 * mark div_out high or low, its rising edges and the time steps
+* Each count starts half an output period after the case's first divided edge
+* and spans whole output periods, so no edge falls near either end of it.
 let high = v(div_out) gt (v(vdd)[0] / 2)
 let samples = length(high)
 let rising = (high[1, samples - 1] - high[0, samples - 2]) gt 0.5
@@ -55,8 +57,12 @@ print supply_ua_off div_out_off
 
 * count the 0.45 Vpp, 800 MHz case from 100 ns after enable
 let inside = (after gt 120n) * (after le 200n)
-let edges_low_800 = mean(rising * inside) * intervals
-let expected_low_800 = 800e6 / 4 * 80n
+let edge_times = after * rising * (after gt 120n) + 1 * (1 - rising * (after gt 120n))
+let period = 4 / 800e6
+let start = vecmin(edge_times) + period / 2
+let counted = (after gt start) * (after le start + 15 * period)
+let edges_low_800 = mean(rising * counted) * intervals
+let expected_low_800 = 15
 let divides_low_800 = abs(edges_low_800 - expected_low_800) lt 0.5
 let duty_low_800 = mean(high_steps * inside) * intervals / 80n
 let supply_ma_low_800 = 1e3 * mean(charge_steps * inside) * intervals / 80n
@@ -65,8 +71,12 @@ print edges_low_800 expected_low_800 divides_low_800 duty_low_800 supply_ma_low_
 
 * count the 0.45 Vpp, 1050 MHz case
 let inside = (after gt 240n) * (after le 320n)
-let edges_low_1050 = mean(rising * inside) * intervals
-let expected_low_1050 = 1050e6 / 4 * 80n
+let edge_times = after * rising * (after gt 236n) + 1 * (1 - rising * (after gt 236n))
+let period = 4 / 1050e6
+let start = vecmin(edge_times) + period / 2
+let counted = (after gt start) * (after le start + 20 * period)
+let edges_low_1050 = mean(rising * counted) * intervals
+let expected_low_1050 = 20
 let divides_low_1050 = abs(edges_low_1050 - expected_low_1050) lt 0.5
 let duty_low_1050 = mean(high_steps * inside) * intervals / 80n
 let supply_ma_low_1050 = 1e3 * mean(charge_steps * inside) * intervals / 80n
@@ -75,8 +85,12 @@ print edges_low_1050 expected_low_1050 divides_low_1050 duty_low_1050 supply_ma_
 
 * count the 1.4 Vpp, 1050 MHz case
 let inside = (after gt 340n) * (after le 420n)
-let edges_high_1050 = mean(rising * inside) * intervals
-let expected_high_1050 = 1050e6 / 4 * 80n
+let edge_times = after * rising * (after gt 336n) + 1 * (1 - rising * (after gt 336n))
+let period = 4 / 1050e6
+let start = vecmin(edge_times) + period / 2
+let counted = (after gt start) * (after le start + 20 * period)
+let edges_high_1050 = mean(rising * counted) * intervals
+let expected_high_1050 = 20
 let divides_high_1050 = abs(edges_high_1050 - expected_high_1050) lt 0.5
 let duty_high_1050 = mean(high_steps * inside) * intervals / 80n
 let supply_ma_high_1050 = 1e3 * mean(charge_steps * inside) * intervals / 80n
@@ -85,8 +99,12 @@ print edges_high_1050 expected_high_1050 divides_high_1050 duty_high_1050 supply
 
 * count the 1.4 Vpp, 800 MHz case
 let inside = (after gt 440n) * (after le 520n)
-let edges_high_800 = mean(rising * inside) * intervals
-let expected_high_800 = 800e6 / 4 * 80n
+let edge_times = after * rising * (after gt 436n) + 1 * (1 - rising * (after gt 436n))
+let period = 4 / 800e6
+let start = vecmin(edge_times) + period / 2
+let counted = (after gt start) * (after le start + 15 * period)
+let edges_high_800 = mean(rising * counted) * intervals
+let expected_high_800 = 15
 let divides_high_800 = abs(edges_high_800 - expected_high_800) lt 0.5
 let duty_high_800 = mean(high_steps * inside) * intervals / 80n
 let supply_ma_high_800 = 1e3 * mean(charge_steps * inside) * intervals / 80n

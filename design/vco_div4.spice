@@ -92,11 +92,7 @@ Xslave2_load_p vdd slave2_p vss rppd w=1u l=3.6u b=0
 * 1x3.6: as above
 Xslave2_load_n vdd slave2_n vss rppd w=1u l=3.6u b=0
 
-* CML to CMOS amplifier
-* The amplifier reads master2, which switches half an input period before
-* slave2. From slave2 the divided edges fell within 30 ps of the input's zero
-* crossings at every corner, and a counter window that starts on a crossing
-* then counts one edge too many or too few.
+* CML to CMOS amplifier, on master2
 * 16/0.5: 2x the bias diode, 0.2 mA
 Xamp_tail amp_tail bias_gate vss vss sg13_lv_nmos w=16u l=0.5u ng=8
 * 4/0.13: small, because the latch swing switches it fully

@@ -252,7 +252,11 @@ Divided edges on the count windows
    its count windows on such crossings, so ss_cold_bcs counted 22 edges for 21
    at 0.45 Vpp. The cascaded divider sat within 75 ps and passed only by the
    state it started in. The amplifier now reads master2, which switches half an
-   input period earlier, and every edge is at least 337 ps from a window edge.
+   input period earlier. That moved the edges rather than the bench's fault, so
+   the bench now starts each count half an output period after the case's
+   first divided edge and counts whole output periods, 15 at 800 MHz and 20 at
+   1050 MHz (make r6-divider, every corner and crossing, each exact). The tap
+   no longer matters to it, and master2 stays.
 
 Ring free-ran inside the band
    The first ring (1.5 mA, 1.3 kohm loads, hold pairs three times the track
