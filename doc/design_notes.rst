@@ -372,6 +372,6 @@ Run time at the crossings and the time step
    by 27 %, while 40 and 45 ps cut only a few percent more. At 35 ps the benches
    read the frequency about 0.27 % low (make step-halving). The configurations
    now run side by side, so the small ones fill the cores that the six
-   calibration runs leave. CI on a clean clone of commit 0b9bd3c took 17.5
-   minutes on 8 cores and 133.1 CPU-minutes.
+   calibration runs leave. CI on a clean clone of commit ee1c787 took 19.7
+   minutes on 8 cores and 150.1 CPU-minutes.
 

@@ -227,6 +227,7 @@ README names.
        kit cells only where a signal enters an analog block), fingers merged
        in the extracted netlists, holds sized to the measured settling, a 35 ps
        step limit, and the configurations signed off side by side.
-     - ``.ci/run`` on a clean clone of commit 0b9bd3c: 17 min 30 s on 8 cores,
-       133.1 CPU-minutes; bench times in the README.
+     - ``.ci/run`` on a clean clone of commit ee1c787: 19 min 41 s on 8 cores,
+       150.1 CPU-minutes (0b9bd3c: 17 min 30 s, 133.1); bench times in the
+       README.
      - met

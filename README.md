@@ -34,7 +34,7 @@ bias block and the divider run as schematics, and the coil is its lumped model.
 None comes from the Verilog-A model, which is not built yet.
 
 The first table is the CI run (`.ci/run` on a clean clone of commit 0b9bd3c,
-2026-12-20): `signoff/bullseyevco.toml` at the locked corners and
+2026-12-20, and again of ee1c787 with the same figures): `signoff/bullseyevco.toml` at the locked corners and
 `signoff/crossings.toml` at the MIM crossings and at ff, 1.08 V, 85 C. Mismatch
 rows take 10 fixed seeds at tt and give the worst sample.
 
@@ -177,9 +177,11 @@ r6-divider), `make corners`, `make corners-tuning`, `make step-halving` and
 
 ## Run times
 
-CI on a clean clone of commit 0b9bd3c took 17 min 30 s on 8 cores and used
-133.1 CPU-minutes (7887 s user and 101 s system, as `/usr/bin/time` reported for
-`.ci/run`), against 30 minutes and 200 CPU-minutes. The five configurations run
+CI on a clean clone of commit ee1c787 took 19 min 41 s on 8 cores and used
+150.1 CPU-minutes (8894 s user and 111 s system, as `/usr/bin/time` reported for
+`.ci/run`), against 30 minutes and 200 CPU-minutes, so a 2-core machine needs
+about 75 minutes of CI's 120. The run of 0b9bd3c, with the same circuit, took
+17 min 30 s and 133.1 CPU-minutes, and the times a run below come from it. The five configurations run
 side by side, so more simulations than cores run at first, and each run's wall
 time below is longer than its own CPU time.
 
