@@ -40,12 +40,14 @@ module band_search_fail_tb;
   endtask
 
   // Start a search and check that the start cleared both flags
+  // The flags clear three cycles after the edge, once the synchroniser has passed it.
   task automatic start_search(input string label, input bit range);
     @(negedge clk_ref);
     high_side = range;
     cal_start = 1'b1;
-    @(negedge clk_ref);
+    repeat (2) @(negedge clk_ref);
     cal_start = 1'b0;
+    @(negedge clk_ref);
     check({label, ", flags cleared at start"}, cal_done === 1'b0 && cal_fail === 1'b0);
   endtask
 
@@ -124,14 +126,14 @@ module band_search_fail_tb;
     expect_failure("constant 905 MHz", 100);
     expect_retry("retry after constant frequency at target");
 
-    // Counts outside 64 to 480
+    // Counts outside 280 to 460
     $display("counts out of range");
-    osc.fixed_mhz = 150.0;
-    expect_failure("count 60, 150 MHz", 60);
+    osc.fixed_mhz = 695.0;
+    expect_failure("count 278, 695 MHz", 60);
     expect_retry("retry after low count");
 
-    osc.fixed_mhz = 1220.0;
-    expect_failure("count 488, 1220 MHz", 60);
+    osc.fixed_mhz = 1155.0;
+    expect_failure("count 462, 1155 MHz", 60);
     expect_retry("retry after high count");
 
     $display("%0d passed, %0d failed", passed, failed);

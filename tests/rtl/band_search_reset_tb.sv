@@ -25,17 +25,25 @@ module band_search_reset_tb;
 
   vco_model #(.PHASE_NS(3.0)) osc (.code, .clk_div);
 
-  // Count unknown output bits and compare with the reset values
-  task automatic check_reset(input string label);
-    logic [5:0] outputs;
-    int         unknown;
-    outputs = {code, cal_done, cal_fail};
+  // Count unknown output bits one signal at a time
+  // Icarus 13 can call a known concatenation unknown, so no bit is tested as part of one.
+  function automatic int unknown_bits();
+    int unknown;
     unknown = 0;
-    foreach (outputs[index])
-      if (outputs[index] === 1'bx || outputs[index] === 1'bz)
+    for (int index = 0; index < 4; index++)
+      if (code[index] === 1'bx || code[index] === 1'bz)
         unknown++;
+    if (cal_done === 1'bx || cal_done === 1'bz)
+      unknown++;
+    if (cal_fail === 1'bx || cal_fail === 1'bz)
+      unknown++;
+    return unknown;
+  endfunction
+
+  // Record one check with its unknown bits
+  task automatic check(input string label, input bit ok, input int unknown);
     unknowns += unknown;
-    if (unknown == 0 && outputs === 6'b1000_00) begin
+    if (ok && unknown == 0) begin
       passed++;
       $display("%s: code %b, done %b, fail %b: ok", label, code, cal_done, cal_fail);
     end else begin
@@ -45,21 +53,41 @@ module band_search_reset_tb;
     end
   endtask
 
+  // Compare the outputs with the reset values
+  task automatic check_reset(input string label);
+    check(label, code === 4'b1000 && cal_done === 1'b0 && cal_fail === 1'b0, unknown_bits());
+  endtask
+
   // Wait for cal_done
   task automatic wait_done();
     int cycles;
     cycles = 0;
-    while (!cal_done && cycles < 400) begin
+    while (cal_done !== 1'b1 && cycles < 400) begin
       @(posedge clk_ref);
       cycles++;
     end
     #1;
   endtask
 
+  // Raise cal_start for two cycles
+  task automatic pulse_start();
+    @(negedge clk_ref);
+    cal_start = 1'b1;
+    repeat (2) @(negedge clk_ref);
+    cal_start = 1'b0;
+  endtask
+
+  // Check a finished search
+  task automatic check_search(input string label);
+    wait_done();
+    check(label, cal_done === 1'b1 && cal_fail === 1'b0, unknown_bits());
+  endtask
+
   initial begin
     osc.mode = STUCK_LOW;
 
     // Assert reset with no clock edges at all
+    $display("reset without clocks");
     #2;
     rst_n = 1'b0;
     #1;
@@ -68,17 +96,18 @@ module band_search_reset_tb;
     rst_n = 1'b1;
     #1;
     check_reset("reset released, no clocks");
+    #200;
+    check_reset("200 ns after release, no clocks");
 
     // Start both clocks and wait without a start
+    $display("reset with clocks running");
     ref_running = 1'b1;
     osc.mode = RUNNING;
     repeat (50) @(negedge clk_ref);
     check_reset("50 cycles after release, high_side 1, no cal_start");
 
     // Reset in the middle of a counting window
-    cal_start = 1'b1;
-    @(negedge clk_ref);
-    cal_start = 1'b0;
+    pulse_start();
     repeat (30) @(negedge clk_ref);
     #7;
     rst_n = 1'b0;
@@ -88,24 +117,46 @@ module band_search_reset_tb;
     rst_n = 1'b1;
     #1;
     check_reset("reset released after a window");
+    repeat (2) @(posedge clk_ref);
+    #1;
+    check_reset("two cycles after release");
 
-    // Reset after a finished search
-    @(negedge clk_ref);
-    cal_start = 1'b1;
-    @(negedge clk_ref);
-    cal_start = 1'b0;
-    wait_done();
-    if (cal_done === 1'b1 && cal_fail === 1'b0 && !$isunknown(code)) begin
-      passed++;
-      $display("search after reset: code %0d, done %b, fail %b: ok", code, cal_done, cal_fail);
-    end else begin
-      failed++;
-      $display("search after reset: code %b, done %b, fail %b: FAILED", code, cal_done, cal_fail);
-    end
+    // Search once the reset synchroniser has let go
+    pulse_start();
+    check_search("search after reset");
     #13;
     rst_n = 1'b0;
     #1;
     check_reset("reset after a search");
+
+    // Stop clk_ref inside a search and reset while clk_div runs
+    $display("reset with clk_ref stopped");
+    rst_n = 1'b1;
+    repeat (3) @(negedge clk_ref);
+    pulse_start();
+    repeat (40) @(negedge clk_ref);
+    ref_running = 1'b0;
+    #300;
+    rst_n = 1'b0;
+    #1;
+    check_reset("reset with clk_ref stopped, clk_div running");
+    #100;
+    rst_n = 1'b1;
+    #300;
+    check_reset("released with clk_ref stopped, clk_div running");
+
+    // Hold cal_start high through reset, expect a search after release
+    $display("cal_start held through reset");
+    ref_running = 1'b1;
+    rst_n = 1'b0;
+    cal_start = 1'b1;
+    repeat (4) @(negedge clk_ref);
+    check_reset("reset with cal_start high");
+    rst_n = 1'b1;
+    #1;
+    check_reset("released with cal_start high");
+    check_search("search from cal_start held through reset");
+    cal_start = 1'b0;
 
     $display("reset: %0d unknown outputs", unknowns);
     $display("%0d passed, %0d failed", passed, failed);

@@ -26,13 +26,20 @@ module band_search_tb;
 
   vco_model #(.PHASE_NS(1.37)) osc (.code, .clk_div);
 
-  // Set the range and raise cal_start on the same edge
+  // Wait for the synchronisers to pass a start on
+  task automatic wait_started();
+    for (int cycle = 0; cycle < 4 && cal_done !== 1'b0; cycle++)
+      @(negedge clk_ref);
+  endtask
+
+  // Set the range and raise cal_start for two cycles on the same edge
   task automatic start_search(input bit range);
     @(negedge clk_ref);
     high_side = range;
     cal_start = 1'b1;
-    @(negedge clk_ref);
+    repeat (2) @(negedge clk_ref);
     cal_start = 1'b0;
+    wait_started();
   endtask
 
   // Start by a bare range change
@@ -40,6 +47,7 @@ module band_search_tb;
     @(negedge clk_ref);
     high_side = range;
     @(negedge clk_ref);
+    wait_started();
   endtask
 
   // Wait for cal_done and count the cycles
@@ -79,8 +87,9 @@ module band_search_tb;
     string allowed, side, verdict;
     expected = expected_code(osc.scale, range);
     close = next_code_close(osc.scale, range);
-    ok = cal_done === 1'b1 && cal_fail === 1'b0
-         && (code === 4'(expected) || (close && code === 4'(expected + 1)));
+    ok = cal_done === 1'b1 && !$isunknown(cal_fail)
+         && (code === 4'(expected) || (close && code === 4'(expected + 1)))
+         && fail_allowed(osc.scale, range, code, cal_fail);
     verdict = "ok";
     if (ok) begin
       passed++;
@@ -108,7 +117,7 @@ module band_search_tb;
   function automatic real scale_for(input int code, input bit range);
     real lowest, highest;
     lowest = (target_mhz(range) + 0.2) / tt_mhz(code);
-    highest = code == 15 ? lowest * 1.02
+    highest = code == 15 ? (target_mhz(range) + REACH_MHZ - 0.2) / tt_mhz(code)
                          : (target_mhz(range) - COUNT_MHZ - 0.2) / tt_mhz(code + 1);
     return lowest + (highest - lowest) * $dist_uniform(seed, 0, 1000) / 1000.0;
   endfunction

@@ -8,6 +8,9 @@ package vco_table;
   // One count of the 32-cycle window, in MHz of oscillator frequency
   localparam real COUNT_MHZ = 2.5;
 
+  // A landing further than this past the target at either end of the bank fails
+  localparam real REACH_MHZ = 10.0;
+
   localparam real TARGET_LOW_MHZ  = 905.0;
   localparam real TARGET_HIGH_MHZ = 925.0;
 
@@ -37,6 +40,24 @@ package vco_table;
     if (code == 15 || scale * tt_mhz(code) < target_mhz(high_side))
       return 0;
     return scale * tt_mhz(code + 1) > target_mhz(high_side) - COUNT_MHZ;
+  endfunction
+
+  // Return 1 when cal_fail may take this value after a search that ended on the code.
+  // Past either end by more than a step the flag is required, within a step it is
+  // forbidden, and the count between the two may go either way.
+  function automatic bit fail_allowed(input real scale, input bit high_side, input logic [3:0] code,
+                                      input logic fail);
+    real off_mhz;
+    off_mhz = 0.0;
+    if (code == 4'd15)
+      off_mhz = scale * tt_mhz(15) - target_mhz(high_side);
+    else if (code == 4'd0)
+      off_mhz = target_mhz(high_side) - scale * tt_mhz(0);
+    if (off_mhz >= REACH_MHZ + COUNT_MHZ)
+      return fail === 1'b1;
+    if (off_mhz <= REACH_MHZ)
+      return fail === 1'b0;
+    return 1'b1;
   endfunction
 
 endpackage
