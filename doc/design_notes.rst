@@ -321,6 +321,50 @@ Stale acknowledgement
    retry would see an acknowledgement at once. The search now fails when the
    acknowledgement is already high as the gate is about to open.
 
+Part with 3 MHz steps flagged as failed
+   The step check asked the first two counts to move by 4 the expected way. Bits
+   3 and 2 move the frequency by at least four steps, 12 MHz or 4.8 counts on a
+   part with 3 MHz steps, and one count of quantisation in each window can take
+   nearly 2 off that. With the divided edges placed at their worst against the
+   windows, the logic bench read 365 then 362 (bit 3 kept) and 366 then 369
+   (bit 3 cleared), and the old search failed both. The check now asks for 2
+   counts, which a divider free-running off the code still misses, since its
+   counts move by one at most.
+
+Divided clock at the wrong ratio accepted
+   A count window of 64-480 took a divided clock at a ratio of 8 (counts near
+   180-195) as a live one, and the search ended on code 0 with no flag (logic
+   bench). The window is now 280-460 counts (700-1150 MHz). A band that covers
+   890-940 MHz with steps of at most 10 MHz lies within 790-1040 MHz, and a ratio
+   of 8 or 2 gives at most 208 or at least 632 counts.
+
+Inputs and reset release not synchronised
+   cal_start and high_side reached the state flops straight from their pins, and
+   rst_n released every clk_ref flop asynchronously. Both inputs now pass two
+   flops, the cal_start edge is found after them, and a two-flop synchroniser
+   releases the clk_ref domain. The clk_div flops keep the raw rst_n, because
+   the gate stays low for at least 20 reference cycles after release. A search
+   now starts two cycles later after a cal_start edge and four cycles later
+   after reset. In an Icarus run with the calibration deck's reset, start and
+   clock timing, cal_done rises at 8.46 us instead of 8.26 us, so the deck's
+   measured window moved from 8.35-8.5 us to 8.55-8.7 us. The calibration was
+   not run again in ngspice.
+
+cal_start held high through reset
+   Whether cal_start held high through reset started a search was not stated,
+   and it hung on the raw pin at the first clock edge. A level high as reset is
+   released now counts as a rising edge, because the flop that holds the last
+   synchronised value leaves reset low. A cal_start tied to a power-on signal
+   starts a search on the fifth clk_ref edge after rst_n rises.
+
+Target out of reach not flagged
+   A part whose band missed the target ended on 1111 or 0000 with cal_fail low
+   (logic bench, tables shifted by 15 MHz past either end). The search now
+   raises cal_fail and keeps the code when the last window at 1111 counts more
+   than 4 above the target, or when one more window at 0000 counts more than 4
+   below it. Four counts are 10 MHz, the largest step, so a landing within a
+   step is not flagged. The window at 0000 adds 37 cycles to such a search.
+
 Benches
 -------
 

@@ -124,21 +124,38 @@ The analog top is `design/vco_osc.spice`; the band search is `rtl/band_search.sv
 | Port of band_search | Direction | Function |
 |---|---|---|
 | clk_ref | in | 20 MHz reference |
-| rst_n | in | asynchronous reset, active low: code 1000, cal_done and cal_fail low |
-| cal_start | in | a rising edge starts a search; raise it with en |
-| high_side | in | range, target count 362 (905.0 MHz) or 370 (925.0 MHz); a change after the first search restarts the search |
+| rst_n | in | asynchronous reset, active low, to code 1000 with cal_done and cal_fail low. It takes effect at once and is released on the second clk_ref edge after it rises |
+| cal_start | in | asynchronous, through two flops. A rising edge starts a search, and so does a level high as reset is released, so cal_start can be raised with en or tied to a power-on signal. It must stay high for at least two reference cycles, and a pulse that ends before reset is released is not seen |
+| high_side | in | asynchronous, through two flops. Range, target count 362 (905.0 MHz) or 370 (925.0 MHz), latched at each start. A change after the first search restarts the search |
 | clk_div | in | div_out |
 | code[3:0] | out | to b3-b0 |
-| cal_done | out | low while a search runs. While it is low the loop must hold vtune at 0.6 V, and it must get there within the search's first 16 reference cycles (0.8 us) |
-| cal_fail | out | valid while cal_done is high; a new search clears it |
+| cal_done | out | falls on the third clk_ref edge after a cal_start edge or a range change and stays low while the search runs. While it is low the loop must hold vtune at 0.6 V, and it must get there within the search's first 16 reference cycles (0.8 us) |
+| cal_fail | out | valid while cal_done is high, cleared by a new search. With code 1000 it marks a failed search. With code 1111 or 0000 it marks a target out of reach, and the code is left in place as the closest the bank gets |
 
-A search takes 165 reference cycles (8.25 us). It counts rising edges of clk_div
-over 32 reference cycles for each bit and keeps a bit while the count is at least
-the target, so it ends on the highest code whose frequency is still at or above
-905.0 or 925.0 MHz. A search fails, and ends at once with code 1000 and both
-flags high, when the divided clock does not acknowledge a window within 4 cycles,
-when a count lies outside 64-480, or when the first two counts do not move by 4
-in the direction of the code change.
+A search takes 166 reference cycles (8.3 us) from the first clk_ref edge that
+sees cal_start high, and 37 more when it ends on 0000. After a 16-cycle wait it
+counts rising edges of clk_div over 32 reference cycles for each bit, from bit 3
+down, and keeps a bit while the count is at least the target. It therefore ends
+on the highest code whose frequency is still at or above 905.0 or 925.0 MHz. The
+window is asynchronous to clk_div, so a code less than one count (2.5 MHz) below
+the target may also be kept.
+
+A search that keeps every bit raises cal_fail when its last window, at 1111,
+counts more than 4 above the target. A search that clears every bit counts once
+more at 0000 and raises cal_fail when that count lies more than 4 below the
+target. Four counts are 10 MHz, the largest step, so a part that lands within a
+step of the target is not flagged.
+
+A search fails, and ends at once with code 1000 and both flags high, in these
+cases:
+
+- The divided clock does not acknowledge a window within 4 cycles, or the
+  acknowledgement is still high as a window opens.
+- A count lies outside 280-460 (700-1150 MHz). A divided clock at a ratio of 8
+  or 2 and a divider free-running without input fall outside it.
+- The first two counts do not move by at least 2 in the direction of the code
+  change. On a part whose steps are at least 3 MHz they move by 4.8 counts or
+  more.
 
 ## Running it
 
@@ -169,6 +186,37 @@ extracts them through `signoff extract` and merges each device's fingers into
 `build/merged/`. The configurations `signoff/vco_core.toml`, `vco_bank.toml` and
 `vco_var.toml` run DRC, LVS and one row on each drawn block, and the bank's two
 planted faults (a layout short and a bit built from three units) must be caught.
+
+The logic bench judges complete band searches in Icarus against a behavioural
+oscillator that reads one frequency table a corner. A table holds lines of
+`code vtune_v f_mhz` for the 16 codes at vtune 0.2, 0.3 ... 1.0 V, and lines
+that begin with `#` are comments. Until the Verilog-A model writes fitted tables,
+`make logic` runs the bench on three synthetic ones in `tests/cases/`
+(`tests/cases/synthetic_tables.py` writes them). You can give your own tables
+like this:
+
+    python3 -m bullseyevco.logicbench --folder build/logic --table tt=PATH --table ss_cold=PATH
+
+Each corner runs 62 searches: from reset, back to back with seeded prior codes,
+with high_side changed after each bit decision, restarted, landing just above the
+target, started on a clk_ref edge or through reset, after a range change with
+vtune at 0.2 or 1.0 V, with the target out of reach, on a part with 3 MHz steps
+at the worst quantisation, and with a dead, frozen or wrongly divided clock. A
+search is correct when it ends as described above, with vtune at 0.6 V, and a
+broken divided clock must end with code 1000 and both flags high. The bench also
+runs the reset testbench, and it stops with an error when a table is missing or
+garbled or when a simulation or a summary line is missing.
+
+| Figure | Meaning | Limit |
+|---|---|---|
+| failures | searches and reset checks that ended on a wrong code or wrong flags | 0 |
+| cases | complete searches judged | at least 100 |
+| reset_unknowns | unknown or high-impedance output bits after reset, with and without clocks | 0 |
+
+On the synthetic tables the bench judges 186 searches with no failure and no
+unknown output, in 10-12 s of CPU on one core. With the planted fault in
+`tests/faults/band_search_count_short.patch`, which drops each window's first
+divided edge, it reports 58 failures.
 
 The design-review runs and the crossed corners are make targets outside CI, each
 recorded in `doc/runs/`: `make review-runs` (r1-headroom, r3-tank, r9-varactor,
@@ -204,8 +252,8 @@ simulations (`doc/runs/r10_timing.txt`).
 ## Status
 
 What is not met or not built yet stands in `signoff/pending`, and `signoff run`
-prints it. The Verilog-A model, the logic's model bench and flow, the band
-search's repairs from the second review, the fault that moves a model figure and
-the fault in the band search are not built yet. The design-review findings and
+prints it. The Verilog-A model, the logic's flow and the fault that moves a
+model figure are not built yet, and the logic bench runs on synthetic tables
+until the model writes fitted ones. The design-review findings and
 their runs are in `doc/design_review.rst`, the design failures met so far in
 `doc/design_notes.rst`.
