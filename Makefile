@@ -8,7 +8,7 @@ CONFIGS := $(CONFIG) signoff/crossings.toml signoff/vco_core.toml signoff/vco_ba
 RTL_BENCHES := band_search_tb band_search_fail_tb band_search_reset_tb
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all calibrate test pytest rtl rtl-test signoff layout extracted layout-pictures review-runs r1-headroom r3-tank r9-varactor r6-divider corners corners-tuning step-halving r10-timing clean
+.PHONY: all calibrate test pytest rtl rtl-test flow signoff layout extracted layout-pictures review-runs r1-headroom r3-tank r9-varactor r6-divider corners corners-tuning step-halving r10-timing clean
 
 # run the benches' post steps with the project's own Python packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -45,6 +45,10 @@ build/rtl/%.pass: tests/rtl/%.sv tests/rtl/vco_model.sv rtl/band_search.sv
 	iverilog -g2012 -Wall -o build/rtl/$*.vvp rtl/band_search.sv tests/rtl/vco_model.sv $<
 	vvp -n build/rtl/$*.vvp
 	touch $@
+
+# take the band search through the kit's OpenROAD flow and print its slacks and route violations
+flow:
+	python3 flow/run_flow.py --folder build/flow
 
 # draw the core, bank and varactor into build/layout with the kit's PCells.
 # The kit's PCell library writes its preprocessed modules into the temporary

@@ -170,6 +170,12 @@ extracts them through `signoff extract` and merges each device's fingers into
 `vco_var.toml` run DRC, LVS and one row on each drawn block, and the bank's two
 planted faults (a layout short and a bit built from three units) must be caught.
 
+`make flow` takes the band search through the stock OpenROAD-flow-scripts flow in
+`$FLOW_HOME` (platform ihp-sg13g2) into `build/flow/`, in about two minutes, and
+prints the worst setup and hold slack of the routed block over the slow and fast
+corners and its route violations. The configuration, constraints and scripts are
+in `flow/`, and nothing of the flow itself is copied into the project.
+
 The design-review runs and the crossed corners are make targets outside CI, each
 recorded in `doc/runs/`: `make review-runs` (r1-headroom, r3-tank, r9-varactor,
 r6-divider), `make corners`, `make corners-tuning`, `make step-halving` and
