@@ -375,3 +375,15 @@ Run time at the crossings and the time step
    calibration runs leave. CI on a clean clone of commit ee1c787 took 19.7
    minutes on 8 cores and 150.1 CPU-minutes.
 
+
+Logic flow
+----------
+
+Detailed routing near the time budget
+   Once the band search had its input and reset synchronisers, it synthesised
+   to 507 cells (368 before), and the detailed router needed six passes to clear
+   Metal2 spacing violations and shorts at crowded pins. Routing took 123 s on
+   three threads, which put the flow bench close to its three minutes. A pad of
+   one site on each side of every cell, in global and detailed placement, cut
+   this to four passes and 54 s, and moved the worst setup and hold slack by
+   21 ps and 6 ps.

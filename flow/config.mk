@@ -28,6 +28,11 @@ export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 
+# Pad each cell by a site on both sides, or the detailed router needs twice the
+# iterations to clear the Metal2 spacing at crowded pins.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # Clock tree
 # Liberty limits every pin to a fanout of 8, clock pins included.
 export CTS_CLUSTER_SIZE = 8
@@ -38,5 +43,6 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 # Routing
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# Decap cells placed after detailed routing collide with the routed metal.
+# Fill without the decap cells. Their Metal1 reaches into the row, and the flow
+# fills only after detailed routing.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
