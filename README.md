@@ -218,6 +218,12 @@ unknown output, in 10-12 s of CPU on one core. With the planted fault in
 `tests/faults/band_search_count_short.patch`, which drops each window's first
 divided edge, it reports 58 failures.
 
+`make flow` takes the band search through the stock OpenROAD-flow-scripts flow in
+`$FLOW_HOME` (platform ihp-sg13g2) into `build/flow/`, in about two minutes, and
+prints the worst setup and hold slack of the routed block over the slow and fast
+corners and its route violations. The configuration, constraints and scripts are
+in `flow/`, and nothing of the flow itself is copied into the project.
+
 The design-review runs and the crossed corners are make targets outside CI, each
 recorded in `doc/runs/`: `make review-runs` (r1-headroom, r3-tank, r9-varactor,
 r6-divider), `make corners`, `make corners-tuning`, `make step-halving` and
