@@ -30,7 +30,7 @@ build/rtl/band_search.vvp: rtl/band_search.sv
 
 # main job: the calibration at typical, both ranges
 calibrate: rtl extracted $(VENV)/ready
-	signoff sim $(CONFIG) calibration --corner tt
+	scripts/calibrate.sh
 
 # every test, ending in the sign-off run
 test: pytest rtl-test signoff

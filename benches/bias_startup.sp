@@ -1,6 +1,7 @@
 Bias start-up from the dead state
 
 .include benches/time_step.spice
+.include benches/lo_load.spice
 .option method=trap reltol=2e-3
 
 * The oscillator's blocks wired as in vco_osc, with a current sense in the tail
@@ -24,8 +25,7 @@ Xcoil outp outn coil_4n
 Xbank outp outn code_low code_low code_low code_low vdd 0 vco_bank
 Xvar outp outn vtune vbvar 0 vco_var
 Xdiv outp outn en ibias_div vdd 0 div_out vco_div4
-Clo_p outp 0 60f
-Clo_n outn 0 60f
+Xlo_load outp outn lo_load
 Xclock_load clock_load div_out vdig 0 sg13g2_inv_1
 
 .control

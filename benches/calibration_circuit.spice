@@ -3,6 +3,7 @@
 .include design/vco_osc.spice
 .include benches/startup_noise.spice
 .include benches/time_step.spice
+.include benches/lo_load.spice
 .option method=trap reltol=2e-3
 
 Vdd vdd 0 {vdd}
@@ -47,8 +48,7 @@ Cloop vtune 0 20p
 Xosc vdd 0 en vtune trim2 trim1 trim0 b3 b2 b1 b0 outp outn div_out vco_osc
 
 * loads: LO buffer and the counter's clock input, a kit inverter
-Clo_p outp 0 60f
-Clo_n outn 0 60f
+Xlo_load outp outn lo_load
 Xclock_load clock_pin div_out vdig 0 sg13g2_inv_1
 
 * start from seeded noise, never from an initial condition

@@ -1,6 +1,7 @@
 * Oscillator bench harness
 
 .include benches/time_step.spice
+.include benches/lo_load.spice
 
 * A kit cell drives the enable from its own supply (vdig), so the oscillator's
 * supply current excludes it. The code and trim come through 1 kohm, a real
@@ -28,8 +29,7 @@ Cloop vtune 0 20p
 Xosc vdd 0 en vtune trim2 trim1 trim0 b3 b2 b1 b0 outp outn div_out vco_osc
 
 * loads
-Clo_p outp 0 60f
-Clo_n outn 0 60f
+Xlo_load outp outn lo_load
 Xclock_load clock_load div_out vdig 0 sg13g2_inv_1
 
 * start from seeded noise, never from an initial condition

@@ -280,10 +280,13 @@ module band_search (
   // Print each window count for the benches
   always @(posedge clk_ref)
     if (reset_ref_n && decide && !start) begin
-      if (bottom_check)
+      if (bottom_check) begin
         $display("count_code0 = %0d", count_held);
-      else
+        $display("band search: code 0000 counted %0d at %0.2f us", count_held, $realtime / 1000.0);
+      end else begin
         $display("count_bit%0d = %0d", bit_index, count_held);
+        $display("band search: bit %0d counted %0d at %0.2f us", bit_index, count_held, $realtime / 1000.0);
+      end
     end
 `endif
 
