@@ -8,7 +8,7 @@ CONFIGS := $(CONFIG) signoff/crossings.toml signoff/vco_core.toml signoff/vco_ba
 RTL_BENCHES := band_search_tb band_search_fail_tb band_search_reset_tb
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all calibrate test pytest rtl rtl-test logic flow signoff layout extracted layout-pictures review-runs r1-headroom r3-tank r9-varactor r6-divider corners corners-tuning step-halving r10-timing clean
+.PHONY: all calibrate test pytest rtl rtl-test logic logic-synthetic model-sweep flow signoff layout extracted layout-pictures review-runs r1-headroom r3-tank r9-varactor r6-divider corners corners-tuning step-halving r10-timing clean
 
 # run the benches' post steps with the project's own Python packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -46,11 +46,15 @@ build/rtl/%.pass: tests/rtl/%.sv tests/rtl/vco_model.sv rtl/band_search.sv
 	vvp -n build/rtl/$*.vvp
 	touch $@
 
-# the logic bench on the synthetic tables, until the model writes fitted ones
+# the logic bench on the model fitted at the locked corners
+logic: rtl extracted $(VENV)/ready
+	signoff sim $(CONFIG) logic
+
+# the logic bench alone on the synthetic tables in tests/cases, in seconds
 LOGIC_TABLES := tt=tests/cases/synthetic_tt.table ss_cold=tests/cases/synthetic_ss_cold.table ff_hot=tests/cases/synthetic_ff_hot.table
 
-logic:
-	$(HOST_PYTHON) -m bullseyevco.logicbench --folder build/logic $(LOGIC_TABLES:%=--table %)
+logic-synthetic: $(VENV)/ready
+	$(PYTHON) -m bullseyevco.logicbench --folder build/logic $(LOGIC_TABLES:%=--table %)
 
 # take the band search through the kit's OpenROAD flow and print its slacks and route violations
 flow:
@@ -91,6 +95,10 @@ CROSSINGS := ff_hot_wcs,ss_cold_bcs,ff_hot_low,ss_hot,ff_cold
 JOBS ?= 8
 
 review-runs: r1-headroom r3-tank r9-varactor r6-divider
+
+# the model's full sweeps of code, tune voltage and supply at every corner and crossing
+model-sweep: extracted $(VENV)/ready
+	scripts/record.sh doc/runs/model_sweep.txt -- $(REVIEW) model_sweep --corner $(LOCKED_CORNERS),$(CROSSINGS) -j $(JOBS) --samples 0
 
 r1-headroom: $(VENV)/ready
 	scripts/record.sh doc/runs/r1_headroom.txt -- $(REVIEW) r1_headroom --corner $(LOCKED_CORNERS),$(CROSSINGS) -j $(JOBS) --samples 0

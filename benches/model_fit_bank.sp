@@ -1,11 +1,12 @@
 * Model fit: bank under the core's waveform
 
-* The 16 codes side by side, each taking the tank waveform of the core's own
+* Eight codes side by side, each taking the tank waveform of the core's own
 * oscillation (wave_p and wave_n, written by the fit from that run's
 * harmonics and mean level) through sense sources: the code-15 tank's
-* waveform until t_high, then the code-0 tank's. Every code is run because
-* the bits do not add exactly: all on, they give about 3 % less than the sum
-* of each alone. The divider input takes the same waveform, with its bias
+* waveform until t_high, then the code-0 tank's. The bits do not add exactly
+* (all on, they give about 3 % less than the sum of each alone), so the codes
+* are a balanced set, each bit on in half of them and each pair of bits in a
+* quarter, and the bit weights are fitted over all eight. The divider input takes the same waveform, with its bias
 * current at its design value of 100 uA and the counter's clock pin as load.
 .option method=gear reltol=1e-4
 
@@ -21,21 +22,9 @@ Vcode0_p wave_p code0_p 0
 Vcode0_n wave_n code0_n 0
 Xcode0 code0_p code0_n 0 0 0 0 vdd 0 vco_bank
 
-Vcode1_p wave_p code1_p 0
-Vcode1_n wave_n code1_n 0
-Xcode1 code1_p code1_n 0 0 0 vdd vdd 0 vco_bank
-
-Vcode2_p wave_p code2_p 0
-Vcode2_n wave_n code2_n 0
-Xcode2 code2_p code2_n 0 0 vdd 0 vdd 0 vco_bank
-
 Vcode3_p wave_p code3_p 0
 Vcode3_n wave_n code3_n 0
 Xcode3 code3_p code3_n 0 0 vdd vdd vdd 0 vco_bank
-
-Vcode4_p wave_p code4_p 0
-Vcode4_n wave_n code4_n 0
-Xcode4 code4_p code4_n 0 vdd 0 0 vdd 0 vco_bank
 
 Vcode5_p wave_p code5_p 0
 Vcode5_n wave_n code5_n 0
@@ -45,14 +34,6 @@ Vcode6_p wave_p code6_p 0
 Vcode6_n wave_n code6_n 0
 Xcode6 code6_p code6_n 0 vdd vdd 0 vdd 0 vco_bank
 
-Vcode7_p wave_p code7_p 0
-Vcode7_n wave_n code7_n 0
-Xcode7 code7_p code7_n 0 vdd vdd vdd vdd 0 vco_bank
-
-Vcode8_p wave_p code8_p 0
-Vcode8_n wave_n code8_n 0
-Xcode8 code8_p code8_n vdd 0 0 0 vdd 0 vco_bank
-
 Vcode9_p wave_p code9_p 0
 Vcode9_n wave_n code9_n 0
 Xcode9 code9_p code9_n vdd 0 0 vdd vdd 0 vco_bank
@@ -61,21 +42,9 @@ Vcode10_p wave_p code10_p 0
 Vcode10_n wave_n code10_n 0
 Xcode10 code10_p code10_n vdd 0 vdd 0 vdd 0 vco_bank
 
-Vcode11_p wave_p code11_p 0
-Vcode11_n wave_n code11_n 0
-Xcode11 code11_p code11_n vdd 0 vdd vdd vdd 0 vco_bank
-
 Vcode12_p wave_p code12_p 0
 Vcode12_n wave_n code12_n 0
 Xcode12 code12_p code12_n vdd vdd 0 0 vdd 0 vco_bank
-
-Vcode13_p wave_p code13_p 0
-Vcode13_n wave_n code13_n 0
-Xcode13 code13_p code13_n vdd vdd 0 vdd vdd 0 vco_bank
-
-Vcode14_p wave_p code14_p 0
-Vcode14_n wave_n code14_n 0
-Xcode14 code14_p code14_n vdd vdd vdd 0 vdd 0 vco_bank
 
 Vcode15_p wave_p code15_p 0
 Vcode15_n wave_n code15_n 0
@@ -85,25 +54,17 @@ Xcode15 code15_p code15_n vdd vdd vdd vdd vdd 0 vco_bank
 set wr_vecnames
 set wr_singlescale
 set numdgt=14
-save v(wave_p) v(wave_n) i(Vdivider_p) i(Vdivider_n) i(Vcode0_p) i(Vcode0_n) i(Vcode1_p) i(Vcode1_n) i(Vcode2_p) i(Vcode2_n) i(Vcode3_p) i(Vcode3_n) i(Vcode4_p) i(Vcode4_n) i(Vcode5_p) i(Vcode5_n) i(Vcode6_p) i(Vcode6_n) i(Vcode7_p) i(Vcode7_n) i(Vcode8_p) i(Vcode8_n) i(Vcode9_p) i(Vcode9_n) i(Vcode10_p) i(Vcode10_n) i(Vcode11_p) i(Vcode11_n) i(Vcode12_p) i(Vcode12_n) i(Vcode13_p) i(Vcode13_n) i(Vcode14_p) i(Vcode14_n) i(Vcode15_p) i(Vcode15_n)
+save v(wave_p) v(wave_n) i(Vdivider_p) i(Vdivider_n) i(Vcode0_p) i(Vcode0_n) i(Vcode3_p) i(Vcode3_n) i(Vcode5_p) i(Vcode5_n) i(Vcode6_p) i(Vcode6_n) i(Vcode9_p) i(Vcode9_n) i(Vcode10_p) i(Vcode10_n) i(Vcode12_p) i(Vcode12_n) i(Vcode15_p) i(Vcode15_n)
 tran 10p $&t_stop 0 10p
 let vd = v(wave_p) - v(wave_n)
 let divider = (i(Vdivider_p) - i(Vdivider_n)) / 2
 let code0 = (i(Vcode0_p) - i(Vcode0_n)) / 2
-let code1 = (i(Vcode1_p) - i(Vcode1_n)) / 2
-let code2 = (i(Vcode2_p) - i(Vcode2_n)) / 2
 let code3 = (i(Vcode3_p) - i(Vcode3_n)) / 2
-let code4 = (i(Vcode4_p) - i(Vcode4_n)) / 2
 let code5 = (i(Vcode5_p) - i(Vcode5_n)) / 2
 let code6 = (i(Vcode6_p) - i(Vcode6_n)) / 2
-let code7 = (i(Vcode7_p) - i(Vcode7_n)) / 2
-let code8 = (i(Vcode8_p) - i(Vcode8_n)) / 2
 let code9 = (i(Vcode9_p) - i(Vcode9_n)) / 2
 let code10 = (i(Vcode10_p) - i(Vcode10_n)) / 2
-let code11 = (i(Vcode11_p) - i(Vcode11_n)) / 2
 let code12 = (i(Vcode12_p) - i(Vcode12_n)) / 2
-let code13 = (i(Vcode13_p) - i(Vcode13_n)) / 2
-let code14 = (i(Vcode14_p) - i(Vcode14_n)) / 2
 let code15 = (i(Vcode15_p) - i(Vcode15_n)) / 2
-wrdata model_fit_bank.data vd divider code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15
+wrdata model_fit_bank.data vd divider code0 code3 code5 code6 code9 code10 code12 code15
 .endc

@@ -26,6 +26,8 @@ CORE_SWITCH = 140e-9
 CORE_STOP = 240e-9
 # cycles each waveform is held before the last MEASURE_CYCLES are read
 BANK_CYCLES = (40, 40)
+# a balanced set: each bit on in half of them, each pair of bits in a quarter
+BANK_CODES = (0, 3, 5, 6, 9, 10, 12, 15)
 VAR_CYCLES = (180, 140)
 TUNE_VOLTS = tuple(round(0.2 + 0.1 * step, 1) for step in range(9))
 SUPPLIES = (1.08, 1.2, 1.32)
@@ -191,14 +193,14 @@ def fit_tanh(volts, values, anchor=None):
 
 
 # Bank bits
-def fit_bits(capacitance, conductance):
-    """Code-0 value and the four bit weights, least squares over the 16 codes.
+def fit_bits(codes, capacitance, conductance):
+    """Code-0 value and the four bit weights, least squares over the codes given.
 
     Returns ([C0, C_bit0..C_bit3], [G0, G_bit0..G_bit3], worst capacitance residual).
     """
-    if len(capacitance) != 16 or len(conductance) != 16:
-        raise ModelError("a bank fit needs all 16 codes")
-    basis = np.array([[1.0] + [float(code >> bit & 1) for bit in range(4)] for code in range(16)])
+    basis = np.array([[1.0] + [float(code >> bit & 1) for bit in range(4)] for code in codes])
+    if not len(codes) == len(capacitance) == len(conductance) or np.linalg.matrix_rank(basis) < 5:
+        raise ModelError(f"codes {list(codes)} cannot separate the four bits")
     c_terms, *_ = np.linalg.lstsq(basis, np.asarray(capacitance, dtype=float), rcond=None)
     g_terms, *_ = np.linalg.lstsq(basis, np.asarray(conductance, dtype=float), rcond=None)
     residual = float(np.max(np.abs(basis @ c_terms - capacitance)))
@@ -408,8 +410,9 @@ def fit_corner(folder, header, netlist, vdd):
     data = read_wrdata(folder / "model_fit_bank.data")
     time = data["time"]
     for label, stop in (("low", t_high), ("high", t_stop)):
-        bank = [oscillating_admittance(time, data[f"code{code}"], data["vd"], stop)[:2] for code in range(16)]
-        capacitance, conductance, residual = fit_bits([value[0] for value in bank], [value[1] for value in bank])
+        bank = [oscillating_admittance(time, data[f"code{code}"], data["vd"], stop)[:2] for code in BANK_CODES]
+        capacitance, conductance, residual = fit_bits(BANK_CODES, [value[0] for value in bank],
+                                                      [value[1] for value in bank])
         swings[label]["c_bank"], swings[label]["g_bank"] = capacitance[0], conductance[0]
         swings[label]["c_div"], swings[label]["g_div"] = oscillating_admittance(time, data["divider"], data["vd"], stop)[:2]
         for bit in range(4):

@@ -103,21 +103,26 @@ def test_tanh_fit_refuses_too_few_points():
 def test_bits_exact_when_additive():
     weights = [3.6e-12, 0.11e-12, 0.22e-12, 0.44e-12, 0.88e-12]
     capacitance = [weights[0] + sum(weights[bit + 1] for bit in range(4) if code >> bit & 1) for code in range(16)]
-    terms, _, residual = fit_bits(capacitance, [0.0] * 16)
+    terms, _, residual = fit_bits(range(16), capacitance, [0.0] * 16)
+    assert terms == pytest.approx(weights, rel=1e-9)
+    balanced = (0, 3, 5, 6, 9, 10, 12, 15)
+    terms, _, _ = fit_bits(balanced, [capacitance[code] for code in balanced], [0.0] * 8)
     assert terms == pytest.approx(weights, rel=1e-9)
     assert residual < 1e-20
 
 
 def test_bits_spread_an_interaction():
     capacitance = [3.6e-12 + 0.1e-12 * code - (0.04e-12 if code == 15 else 0.0) for code in range(16)]
-    terms, _, residual = fit_bits(capacitance, [0.0] * 16)
+    terms, _, residual = fit_bits(range(16), capacitance, [0.0] * 16)
     assert 0 < residual < 0.04e-12
     assert terms[4] < 0.8e-12
 
 
-def test_bits_need_every_code():
+def test_bits_need_codes_that_separate_them():
     with pytest.raises(ModelError):
-        fit_bits([1.0] * 15, [0.0] * 15)
+        fit_bits((0, 1, 2, 3), [1.0] * 4, [0.0] * 4)
+    with pytest.raises(ModelError):
+        fit_bits((0, 1, 2, 4, 8), [1.0] * 4, [0.0] * 4)
 
 
 # core current limit
