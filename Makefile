@@ -99,6 +99,11 @@ review-runs: r1-headroom r3-tank r9-varactor r6-divider
 # the model's full sweeps of code, tune voltage and supply at every corner and crossing
 model-sweep: extracted $(VENV)/ready
 	scripts/record.sh doc/runs/model_sweep.txt -- $(REVIEW) model_sweep --corner $(LOCKED_CORNERS),$(CROSSINGS) -j $(JOBS) --samples 0
+	{ echo "# Written by make model-sweep from the model_sweep runs' logs, do not edit."; \
+	  echo "# corner supply_v code vtune_v f_mhz swing_vpp"; \
+	  for corner in $$(echo $(LOCKED_CORNERS),$(CROSSINGS) | tr , ' '); do \
+	    sed -n "s/^model: table /$$corner /p" build/signoff/record_model_sweep/spec/model_sweep/$$corner/command.log; \
+	  done; } > doc/runs/model_sweep_table.txt
 
 r1-headroom: $(VENV)/ready
 	scripts/record.sh doc/runs/r1_headroom.txt -- $(REVIEW) r1_headroom --corner $(LOCKED_CORNERS),$(CROSSINGS) -j $(JOBS) --samples 0

@@ -3,14 +3,15 @@
 * Eight codes side by side, each taking the tank waveform of the core's own
 * oscillation (wave_p and wave_n, written by the fit from that run's
 * harmonics and mean level) through sense sources: the code-15 tank's
-* waveform until t_high, then the code-0 tank's. The bits do not add exactly
+* waveform until t_high, then the code-0 tank's, and from t_supply the code-15
+* tank's at a supply supply_step higher, with the bank's own supply raised. The bits do not add exactly
 * (all on, they give about 3 % less than the sum of each alone), so the codes
 * are a balanced set, each bit on in half of them and each pair of bits in a
 * quarter, and the bit weights are fitted over all eight. The divider input takes the same waveform, with its bias
 * current at its design value of 100 uA and the counter's clock pin as load.
 .option method=gear reltol=1e-4
 
-Vdd vdd 0 {vdd}
+Vdd vdd 0 pwl(0 {vdd} {t_supply} {vdd} {t_supply + 1n} {vdd + supply_step})
 
 Ibias vdd ibias 100u
 Vdivider_p wave_p divider_p 0

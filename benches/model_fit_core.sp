@@ -3,14 +3,15 @@
 * The core oscillates in the coil, the route and the LO load, with an ideal
 * capacitor and resistor standing in for the bank and the varactor: first
 * with the capacitance of code 0 (c_rest_high), then, from t_switch, with that
-* of code 15 (c_rest_low). Its capacitance is read under its own waveform,
+* of code 15 (c_rest_low), and from t_supply with the supply supply_step
+* higher. Its capacitance is read under its own waveform,
 * harmonics and common-mode ripple included, which a sine drive misses by up
 * to 0.4 pF at ff_hot. Sense sources in series with the core give its
-* current. The parameters c_rest_low, c_rest_high, r_rest, t_switch and
-* t_stop come from the fit.
+* current. The parameters c_rest_low, c_rest_high, r_rest, t_switch,
+* t_supply, supply_step and t_stop come from the fit.
 .option method=gear reltol=1e-4
 
-Vdd vdd 0 {vdd}
+Vdd vdd 0 pwl(0 {vdd} {t_supply} {vdd} {t_supply + 10n} {vdd + supply_step})
 Xtail vdd 0 vdd vdd 0 0 vtail vbp ibias_div vbvar vco_tail
 Xdivider_diode ibias_div ibias_div 0 0 sg13_lv_nmos w=8u l=0.5u ng=4
 

@@ -23,9 +23,10 @@ MEASURE_CYCLES = 10
 C_REST = {0: 5.5e-12, 15: 7.2e-12}
 R_REST = 2000.0
 CORE_SWITCH = 140e-9
-CORE_STOP = 240e-9
+CORE_SUPPLY = 240e-9
+CORE_STOP = 340e-9
 # cycles each waveform is held before the last MEASURE_CYCLES are read
-BANK_CYCLES = (40, 40)
+BANK_CYCLES = (20, 20, 20)
 # a balanced set: each bit on in half of them, each pair of bits in a quarter
 BANK_CODES = (0, 3, 5, 6, 9, 10, 12, 15)
 VAR_CYCLES = (180, 140)
@@ -128,8 +129,8 @@ def tank_waveform(time, voltage, mean, stop, cycles=MEASURE_CYCLES):
     return omega / (2 * math.pi), terms(voltage, range(1, HARMONICS + 1, 2)), terms(mean, range(0, HARMONICS, 2))
 
 
-def drive_sources(low, high):
-    """Source lines for wave_p and wave_n: the low swing's waveform until t_high, then the high swing's."""
+def drive_sources(waves, changes=("t_high", "t_supply")):
+    """Source lines for wave_p and wave_n: each waveform in turn, changing at the named times."""
     def expression(wave, sign):
         frequency_hz, difference, mean = wave
         parts = [f"{amplitude:.6g}*sin({harmonic}*{2 * math.pi * frequency_hz:.9g}*time+{phase:.6g})"
@@ -138,19 +139,25 @@ def drive_sources(low, high):
                   for harmonic, amplitude, phase in difference]
         return " + ".join(parts)
 
-    # cross over smoothly 1 ns after t_high, because a jump leaves repeated time points
-    share = "0.5 * (1 + tanh((time - t_high - 1e-9) / 2e-10))"
+    # cross over smoothly 1 ns after each change, because a jump leaves repeated time points
+    shares = [f"0.5 * (1 + tanh((time - {change} - 1e-9) / 2e-10))" for change in changes[:len(waves) - 1]]
     lines = []
     for node, sign in (("wave_p", ""), ("wave_n", "-")):
-        lines.append(f"B{node} {node} 0 v = ({expression(low, sign)}) * (1 - {share})"
-                     f" + ({expression(high, sign)}) * {share}")
+        terms = []
+        for index, wave in enumerate(waves):
+            weight = [f"(1 - {shares[index]})"] if index < len(shares) else []
+            weight += [shares[index - 1]] if index > 0 else []
+            terms.append(f"({expression(wave, sign)}) * " + " * ".join(weight))
+        lines.append(f"B{node} {node} 0 v = " + " + ".join(terms))
     return lines
 
 
-def wave_segments(swings, cycles):
-    """Ends of the low and high segments, each a whole number of its own cycles."""
-    t_high = cycles[0] / swings["low"]["wave"][0]
-    return t_high, t_high + cycles[1] / swings["high"]["wave"][0]
+def wave_segments(waves, cycles):
+    """End of each segment, each a whole number of its own waveform's cycles."""
+    ends = []
+    for wave, count in zip(waves, cycles):
+        ends.append((ends[-1] if ends else 0.0) + count / wave[0])
+    return ends
 
 
 def window_mean(time, value, stop, frequency_hz, cycles=MEASURE_CYCLES):
@@ -241,6 +248,7 @@ class Fit:
     c_fix_high: float = 0.0
     g_fix_low: float = 0.0
     g_fix_high: float = 0.0
+    c_fix_per_vdd: float = 0.0
     c_bit0_low: float = 0.0
     c_bit0_high: float = 0.0
     c_bit1_low: float = 0.0
@@ -371,88 +379,101 @@ def fit_corner(folder, header, netlist, vdd):
     report(f"coil {fit.l_coil * 1e9:.3f} nH with route {fit.r_coil:.3f} ohm, wires {terms['c_wire'] * 1e15:.1f} fF,"
            f" LO load {terms['c_lo'] * 1e15:.1f} fF, vbvar {fit.vbvar_per_vdd * 1e3:.1f} mV/V")
 
-    # core in its own oscillation, at the tank of code 0 and then of code 15
+    # core in its own oscillation, at the tank of code 0, of code 15 and of code 15 at a higher supply
     run_ngspice(folder, "model_fit_core", fit_deck(
         "Model fit: core", header, netlist,
-        {"c_rest_low": C_REST[15], "c_rest_high": C_REST[0], "r_rest": R_REST,
-         "t_switch": CORE_SWITCH, "t_stop": CORE_STOP}, "model_fit_core.sp"))
+        {"c_rest_low": C_REST[15], "c_rest_high": C_REST[0], "r_rest": R_REST, "t_switch": CORE_SWITCH,
+         "t_supply": CORE_SUPPLY, "supply_step": SUPPLY_STEP, "t_stop": CORE_STOP}, "model_fit_core.sp"))
     core = complex(printed(log, "core_re"), printed(log, "core_im"))
     fit.gm_core = -(1 / core - 1 / coil).real
     data = read_wrdata(folder / "model_fit_core.data")
     time = data["time"]
-    swings = {}
-    for label, code, stop in (("high", 0, CORE_SWITCH), ("low", 15, CORE_STOP)):
+    states = {}
+    for label, name, stop in (("code0", "code 0", CORE_SWITCH), ("code15", "code 15", CORE_SUPPLY),
+                              ("supply", f"code 15 at {vdd + SUPPLY_STEP:.2f} V", CORE_STOP)):
         c_core, g_core, amplitude, oscillation = oscillating_admittance(time, data["core"], data["vd"], stop)
-        swings[label] = {
+        states[label] = {
             "amplitude": amplitude, "frequency": oscillation,
             "wave": tank_waveform(time, data["vd"], data["mean"], stop),
             "cm": window_mean(time, data["mean"], stop, oscillation),
             "vbvar": window_mean(time, data["v(vbvar)"], stop, oscillation),
             "c_core": c_core, "g_core": g_core,
         }
-        report(f"tank of code {code}: {oscillation / 1e6:.1f} MHz at {2 * amplitude:.3f} Vpp,"
+        report(f"tank of {name}: {oscillation / 1e6:.1f} MHz at {2 * amplitude:.3f} Vpp,"
                f" core {c_core * 1e12:.3f} pF {g_core * 1e3:.2f} mS,"
-               f" mean {swings[label]['cm']:.3f} V, vbvar {swings[label]['vbvar']:.3f} V")
-    if swings["low"]["amplitude"] > swings["high"]["amplitude"]:
-        swings["low"], swings["high"] = swings["high"], swings["low"]
-    for label in ("low", "high"):
-        amplitude = swings[label]["amplitude"]
-        setattr(fit, f"a_{label}", amplitude)
-        setattr(fit, f"i_limit_{label}", core_limit(fit.gm_core, -swings[label]["g_core"], amplitude))
-    report(f"core gm {fit.gm_core * 1e3:.2f} mS, current limit {fit.i_limit_low * 1e3:.2f} and"
-           f" {fit.i_limit_high * 1e3:.2f} mA")
-    drive = drive_sources(swings["low"]["wave"], swings["high"]["wave"])
+               f" mean {states[label]['cm']:.3f} V, vbvar {states[label]['vbvar']:.3f} V")
+    waves = [states[label]["wave"] for label in ("code15", "code0", "supply")]
 
-    # bank codes under the core's own waveform
-    t_high, t_stop = wave_segments(swings, BANK_CYCLES)
+    # bank codes and divider input under the core's own waveform
+    t_high, t_supply, t_stop = wave_segments(waves, BANK_CYCLES)
     run_ngspice(folder, "model_fit_bank", fit_deck(
-        "Model fit: bank", header, netlist, {"t_high": t_high, "t_stop": t_stop}, "model_fit_bank.sp", drive))
+        "Model fit: bank", header, netlist,
+        {"t_high": t_high, "t_supply": t_supply, "supply_step": SUPPLY_STEP, "t_stop": t_stop},
+        "model_fit_bank.sp", drive_sources(waves)))
     data = read_wrdata(folder / "model_fit_bank.data")
     time = data["time"]
-    for label, stop in (("low", t_high), ("high", t_stop)):
+    bits = {}
+    for label, stop in (("code15", t_high), ("code0", t_supply), ("supply", t_stop)):
         bank = [oscillating_admittance(time, data[f"code{code}"], data["vd"], stop)[:2] for code in BANK_CODES]
         capacitance, conductance, residual = fit_bits(BANK_CODES, [value[0] for value in bank],
                                                       [value[1] for value in bank])
-        swings[label]["c_bank"], swings[label]["g_bank"] = capacitance[0], conductance[0]
-        swings[label]["c_div"], swings[label]["g_div"] = oscillating_admittance(time, data["divider"], data["vd"], stop)[:2]
-        for bit in range(4):
-            setattr(fit, f"c_bit{bit}_{label}", capacitance[bit + 1])
-            setattr(fit, f"g_bit{bit}_{label}", conductance[bit + 1])
-        report(f"{label} swing: bank off {capacitance[0] * 1e12:.3f} pF, bits "
+        states[label]["c_bank"], states[label]["g_bank"] = capacitance[0], conductance[0]
+        states[label]["c_div"], states[label]["g_div"] = oscillating_admittance(
+            time, data["divider"], data["vd"], stop)[:2]
+        bits[label] = (capacitance[1:], conductance[1:])
+        report(f"{label}: bank off {capacitance[0] * 1e12:.3f} pF, bits "
                + " ".join(f"{value * 1e15:.1f}" for value in capacitance[1:]) + f" fF, within {residual * 1e15:.1f} fF,"
-               f" divider {swings[label]['c_div'] * 1e12:.3f} pF")
+               f" divider {states[label]['c_div'] * 1e12:.3f} pF")
 
     # varactor curve under the core's own waveform
-    t_high, t_stop = wave_segments(swings, VAR_CYCLES)
+    t_high, t_stop = wave_segments(waves[:2], VAR_CYCLES)
     run_ngspice(folder, "model_fit_var", fit_deck(
         "Model fit: varactor", header, netlist,
-        {"vbvar_low": swings["low"]["vbvar"], "vbvar_high": swings["high"]["vbvar"],
-         "t_high": t_high, "t_stop": t_stop}, "model_fit_var.sp", drive))
+        {"vbvar_low": states["code15"]["vbvar"], "vbvar_high": states["code0"]["vbvar"],
+         "t_high": t_high, "t_stop": t_stop}, "model_fit_var.sp", drive_sources(waves[:2])))
     data = read_wrdata(folder / "model_fit_var.data")
     time = data["time"]
-    for label, stop in (("low", t_high), ("high", t_stop)):
+    curves = {}
+    for label, stop in (("code15", t_high), ("code0", t_stop)):
         curve = [oscillating_admittance(time, data[f"tune{round(volts * 1000)}"], data["vd"], stop)[:2]
                  for volts in TUNE_VOLTS]
         capacitance = [value[0] for value in curve]
-        mid, span, centre, width = fit_tanh(TUNE_VOLTS, capacitance, anchor=0.6)
-        for name, value in (("mid", mid), ("span", span), ("centre", centre), ("width", width)):
-            setattr(fit, f"var_{name}_{label}", value)
-        setattr(fit, f"g_var_{label}", curve[TUNE_VOLTS.index(0.6)][1])
+        curves[label] = (fit_tanh(TUNE_VOLTS, capacitance, anchor=0.6), curve[TUNE_VOLTS.index(0.6)][1])
+        mid, span, centre, width = curves[label][0]
         worst = max(abs(mid + span * math.tanh((volts - centre) / width) - value)
                     for volts, value in zip(TUNE_VOLTS, capacitance))
-        swings[label]["c_var"] = capacitance[TUNE_VOLTS.index(0.6)]
-        report(f"{label} swing: varactor {capacitance[0] * 1e12:.3f} to {capacitance[-1] * 1e12:.3f} pF,"
+        states[label]["c_var"] = capacitance[TUNE_VOLTS.index(0.6)]
+        report(f"{label}: varactor {capacitance[0] * 1e12:.3f} to {capacitance[-1] * 1e12:.3f} pF,"
                f" tanh fit within {worst * 1e15:.1f} fF")
 
-    # fixed tank
-    for label in ("low", "high"):
-        swing_terms = swings[label]
-        c_fix = swing_terms["c_core"] + swing_terms["c_div"] + swing_terms["c_bank"] + terms["c_lo"] + terms["c_wire"]
-        g_fix = swing_terms["g_div"] + swing_terms["g_bank"] + lo_load.real + route_open.real
-        setattr(fit, f"c_fix_{label}", c_fix)
-        setattr(fit, f"g_fix_{label}", g_fix)
+    # order the two swings, then set the swing-dependent parameters
+    low, high = sorted(("code15", "code0"), key=lambda label: states[label]["amplitude"])
+    for label, state in (("low", low), ("high", high)):
+        swing_terms = states[state]
+        setattr(fit, f"a_{label}", swing_terms["amplitude"])
+        setattr(fit, f"i_limit_{label}", core_limit(fit.gm_core, -swing_terms["g_core"], swing_terms["amplitude"]))
+        for bit in range(4):
+            setattr(fit, f"c_bit{bit}_{label}", bits[state][0][bit])
+            setattr(fit, f"g_bit{bit}_{label}", bits[state][1][bit])
+        (mid, span, centre, width), g_var = curves[state]
+        for name, value in (("mid", mid), ("span", span), ("centre", centre), ("width", width)):
+            setattr(fit, f"var_{name}_{label}", value)
+        setattr(fit, f"g_var_{label}", g_var)
+    report(f"core gm {fit.gm_core * 1e3:.2f} mS, current limit {fit.i_limit_low * 1e3:.2f} and"
+           f" {fit.i_limit_high * 1e3:.2f} mA")
+
+    # fixed tank, and its move with the supply at code 15
+    def fixed(state):
+        return state["c_core"] + state["c_div"] + state["c_bank"] + terms["c_lo"] + terms["c_wire"]
+
+    for label, state in (("low", low), ("high", high)):
+        swing_terms = states[state]
+        setattr(fit, f"c_fix_{label}", fixed(swing_terms))
+        setattr(fit, f"g_fix_{label}", swing_terms["g_div"] + swing_terms["g_bank"] + lo_load.real + route_open.real)
         for name in ("c_core", "c_div", "c_bank", "c_var", "cm", "vbvar", "amplitude", "frequency"):
             terms[f"{name}_{label}"] = swing_terms[name]
+    fit.c_fix_per_vdd = (fixed(states["supply"]) - fixed(states["code15"])) / SUPPLY_STEP
+    report(f"fixed tank {fit.c_fix_per_vdd * 1e12:+.3f} pF/V with the supply")
     fit.terms = terms
     return fit
 

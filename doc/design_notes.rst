@@ -347,8 +347,8 @@ Inputs and reset release not synchronised
    now starts two cycles later after a cal_start edge and four cycles later
    after reset. In an Icarus run with the calibration deck's reset, start and
    clock timing, cal_done rises at 8.46 us instead of 8.26 us, so the deck's
-   measured window moved from 8.35-8.5 us to 8.55-8.7 us. The calibration was
-   not run again in ngspice.
+   measured window moved from 8.35-8.5 us to 8.55-8.7 us. ``make calibrate`` at
+   tt then landed on codes 8 and 5 at 907.06 and 925.18 MHz, as before.
 
 cal_start held high through reset
    Whether cal_start held high through reset started a search was not stated,
@@ -364,6 +364,45 @@ Target out of reach not flagged
    than 4 above the target, or when one more window at 0000 counts more than 4
    below it. Four counts are 10 MHz, the largest step, so a landing within a
    step is not flagged. The window at 0000 adds 37 cycles to such a search.
+
+Model
+-----
+
+Sine-driven fit 1.9 % high at ff_hot
+   The first fit drove each block alone with a pure sine of 1.0 and 1.6 Vpp
+   and read its capacitance at 915 MHz. The model then read up to 0.74 % high
+   at tt and 1.89 % high at ff_hot, code 0. Sense sources in the transistor
+   oscillator showed why: in its own oscillation the core's capacitance at
+   code 0 is 1.27 pF at tt against 1.16 pF from the sine at the same swing, and
+   it falls by 0.13 pF from code 0 to code 15, twice what the swing alone
+   explains. The harmonics and the common-mode ripple of the real waveform
+   move the core's gate and junction capacitance. The core is now fitted in its
+   own oscillation, in the coil with an ideal capacitor and resistor standing
+   in for the bank and the varactors at code 0 and at code 15, and the other
+   blocks take that run's waveform (its first five harmonics and its mean
+   level) instead of a sine.
+
+Bank bits do not add
+   With the bits fitted from codes 1, 2, 4 and 8 alone, the model read code 15
+   low: all bits on give 1.41 pF at ff_hot against 1.46 pF for the sum of each
+   alone, because the extracted bank couples the switch nodes of neighbouring
+   bits. The bit weights are now a least-squares fit over eight codes in which
+   each bit is on half the time and each pair a quarter, which leaves 14 fF at
+   the worst code, as all 16 codes do.
+
+Varactor 20 fF high from an ideal tune source
+   Driven from an ideal tune source, the varactor at 0.6 V read 1.755 pF at tt
+   against 1.723 pF in the oscillator. Its source, drain and well return the
+   common-mode current of both halves through the tune pin, and the loop
+   filter (1 kohm into 20 pF) lets that pin ripple. With the loop filter on
+   every tune pin of the fit the value is 1.734 pF, and the model's error at tt
+   fell from 0.54 % to 0.40 %.
+
+Repeated time points
+   The fit's drive switched from the code-15 waveform to the code-0 waveform
+   with a jump, and ngspice wrote the same time point three times at the jump,
+   which the waveform reader refuses. The drive now crosses over in a 0.2 ns
+   tanh 1 ns after the window ends, and the fit decks write 14 digits.
 
 Benches
 -------

@@ -82,16 +82,18 @@ README names.
      - cal_fail cannot see a dead, frozen or free-running divided clock.
      - costs margin; a part would land on a wrong band silently
      - Counter cleared through the synchronised gate; cal_fail on a missing or
-       stale acknowledgement, a count outside 64-480, or first two counts not
-       moving 4 the expected way. In scratch runs of the divider bench with
-       its input removed (not recorded) the divider free-ran at 337-422 MHz at
-       its output at every corner and crossing, above the 300 MHz that 480
-       counts stand for, so a dead tank gives an implausible count.
-       ``make r6-divider``: divides 0.45 Vpp at 800 and 1050 MHz at every
-       corner and crossing.
-     - tests/rtl/band_search_fail_tb.sv (search_flags row). The logic bench
-       around the model is not built yet.
-     - logic fixed; model bench pending
+       stale acknowledgement, a count outside 280-460 (700-1150 MHz), or first
+       two counts not moving 2 the expected way. In scratch runs of the divider
+       bench with its input removed (not recorded) the divider free-ran at
+       337-422 MHz at its output at every corner and crossing, far above the
+       115 MHz that 460 counts stand for. ``make r6-divider``: divides 0.45 Vpp
+       at 800 and 1050 MHz at every corner and crossing.
+     - The logic bench (row logic_failures) runs a dead, a frozen and a
+       free-running divided clock and ratios of 8 and 2 on the model fitted at
+       each locked corner, each of which must end with code 1000 and both flags
+       high: 0 failures in 186 searches. tests/rtl/band_search_fail_tb.sv
+       (row search_flags) retries after each failure.
+     - fixed, passes
    * - R7
      - Varactor gates settling through rppd behind a large coupling cap: a
        bit-3 window that opens too early sees code 8 10 MHz low.
@@ -106,10 +108,17 @@ README names.
      - A model fitted from bank, varactor and core alone leaves out the divider,
        the LO load and the wires (0.33 pF).
      - risks model_agreement
-     - C_fix carries every tank load.
-     - The model is not built yet; ``make r3-tank`` already reports the divider
-       input, LO load and wire estimates.
-     - pending
+     - C_fix carries every tank load: the core and the divider input from their
+       own runs, the bank at code 0, the LO load (``benches/lo_load.spice``) and
+       the tank route (``vco_route`` in ``design/vco_osc.spice``), each taken by
+       the fit through its own subcircuit.
+     - The model bench prints each term at every locked corner. At ff_hot, code 0
+       and code 15: core 1.527 and 1.383 pF, divider 0.062 pF, bank at code 0
+       3.531 and 3.544 pF, LO load 0.030 pF, wires 0.030 pF; at ss_cold: core
+       1.085 and 0.960 pF, divider 0.071 pF, bank 3.824 and 3.834 pF. The model
+       is within 0.36 % of the transistors at ff_hot, 0.53 % at ss_cold and
+       0.39 % at tt (row model_agreement, limit 0.8 %).
+     - met
    * - R9
      - The varactor range was not tied to the ports: tuning down at code 15,
        ss_cold reaches only 25.7 MHz.
@@ -142,9 +151,14 @@ README names.
      - cal_done low is the command to hold vtune at 0.6 V, and the 16-cycle wait
        after every start is the time the loop has to get there (stated in the
        README's port table).
-     - Bench case that flips high_side with tune starting at 0.2 V and 1.0 V:
-       not built, because each case simulates two searches (17 us).
-     - open, listed
+     - The logic bench flips high_side in both directions with vtune starting
+       at 0.2 V and at 1.0 V and returning to 0.6 V (0.15 us) while cal_done is
+       low, on the model fitted at each locked corner, whose table holds the
+       frequency at every tune voltage: every such search ends on the right
+       code. A scratch copy without the 16-cycle wait still passed these cases,
+       because a 0.15 us settling is short against a 1.6 us window, so they show
+       the landing, not the wait.
+     - fixed, passes
    * - S2
      - A new search does not clear cal_fail, and cal_done after a failure is
        undefined, so a good retry can read as failed.
@@ -215,9 +229,18 @@ README names.
        synchroniser, cal_start held through reset starts a search, and an
        out-of-reach target is not flagged.
      - risks calibration in use
-     - Not built yet.
-     - None yet.
-     - open, listed
+     - Step check at 2 counts, from the smallest step and two counts of
+       quantisation; count window 280-460; two-flop synchronisers on both
+       inputs and a reset synchroniser for the clk_ref domain; a level high at
+       reset release starts a search, as the port table states; cal_fail with
+       the extreme code kept when the landing is more than 4 counts past the
+       target (design notes, Band search).
+     - The logic bench keeps a case for each: a part with 3 MHz steps at the
+       worst quantisation, ratios of 8 and 2, a cal_start edge on a clk_ref
+       edge, cal_start held through reset, and tables shifted past either end
+       of the band. On the RTL before the repairs the same bench gave 24
+       failures. ``make calibrate`` at tt lands on codes 8 and 5 as before.
+     - fixed, passes
    * - X7
      - CI used about 325 CPU-minutes (50 min on 8 cores), past a 2-core
        machine's 120 minutes.

@@ -23,6 +23,7 @@ module vco_tank(outp, outn, vtune, vdd, b3, b2, b1, b0);
   parameter real c_fix_high = 4.6e-12 from [0:inf);
   parameter real g_fix_low = 0.0;
   parameter real g_fix_high = 0.0;
+  parameter real c_fix_per_vdd = 0.0;
 
   // bank bits, on less off
   parameter real c_bit0_low = 0.11e-12;
@@ -105,8 +106,8 @@ module vco_tank(outp, outn, vtune, vdd, b3, b2, b1, b0);
             * tanh((tune - between(var_centre_low, var_centre_high, share))
                    / between(var_width_low, var_width_high, share));
 
-    // tank
-    c_tank = between(c_fix_low, c_fix_high, share) + c_bank + c_var;
+    // tank, the fixed part moved by the supply through the core's bias and the bank's padding
+    c_tank = between(c_fix_low, c_fix_high, share) + c_fix_per_vdd * (V(vdd) - vdd_fit) + c_bank + c_var;
     g_tank = between(g_fix_low, g_fix_high, share) + g_bank + between(g_var_low, g_var_high, share);
     I(outp, outn) <+ c_tank * ddt(v) + g_tank * v;
 

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Plot the band and tuning curves of a signoff run for the documents."""
+"""Plot the datasheet's curves from a signoff run and the model's sweep record."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -34,11 +35,52 @@ def tuning_curves(run, corner):
     return tuning_table(read_wrdata(path), path)
 
 
+def model_against_transistors(run):
+    """{corner: (model MHz, transistor MHz) by code} from the model bench's logs."""
+    found = {}
+    line = re.compile(r"code\s+(\d+): model (\S+) MHz at \S+ Vpp, transistors (\S+) MHz")
+    for corner in CORNERS:
+        path = run / "model" / corner / "command.log"
+        print(f"plot_curves: reading {path}", file=sys.stderr)
+        rows = {int(code): (float(model), float(transistor)) for code, model, transistor in line.findall(path.read_text())}
+        if sorted(rows) != list(range(16)):
+            raise SystemExit(f"plot_curves: {path} does not hold the 16 codes")
+        found[corner] = [rows[code] for code in range(16)]
+    return found
+
+
+def sweep_table(path, corner):
+    """{(supply, code, tune): MHz} of one corner from the model sweep's table."""
+    table = {}
+    print(f"plot_curves: reading {path} at {corner}", file=sys.stderr)
+    for text in Path(path).read_text().splitlines():
+        fields = text.split()
+        if not fields or text.startswith("#"):
+            continue
+        if len(fields) != 6:
+            raise SystemExit(f"plot_curves: {path}: not a table line: {text!r}")
+        if fields[0] == corner:
+            table[(float(fields[1]), int(fields[2]), float(fields[3]))] = float(fields[4])
+    if not table:
+        raise SystemExit(f"plot_curves: {path} holds no table at {corner}")
+    return table
+
+
+def window_counts(run, name):
+    path = run / "calibration" / name / "run.log"
+    print(f"plot_curves: reading {path}", file=sys.stderr)
+    counts = re.findall(r"^band search: bit (\d) counted (\d+) at (\S+) us", path.read_text(), re.MULTILINE)
+    if len(counts) != 4:
+        raise SystemExit(f"plot_curves: {path} holds {len(counts)} window counts, not 4")
+    return [(int(bit), int(count), float(time)) for bit, count, time in counts]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="a signoff run's spec folder, e.g. build/signoff/bullseyevco/spec")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--label", required=True, help="the run that made the data, for the captions")
+    parser.add_argument("--sweep", help="the model sweep's table, doc/runs/model_sweep_table.txt")
     args = parser.parse_args(argv)
     run = Path(args.run)
     out = Path(args.out)
@@ -71,6 +113,72 @@ def main(argv=None):
     figure.tight_layout()
     figure.savefig(out / "tuning_ss_cold.png")
     print(f"plot_curves: wrote {out / 'tuning_ss_cold.png'}", file=sys.stderr)
+
+    # plot the model against the transistors
+    figure, axis = plt.subplots(figsize=(5, 3.4), dpi=110)
+    for corner, rows in model_against_transistors(run).items():
+        errors = [100 * (model - transistor) / transistor for model, transistor in rows]
+        axis.plot(range(16), errors, marker="o", markersize=3, label=corner)
+    axis.axhspan(-0.8, 0.8, color="0.9", label="+-0.8 %")
+    axis.set_xlabel("code")
+    axis.set_ylabel("model - transistors at 0.6 V (%)")
+    axis.set_title(f"Model against transistors, {args.label}", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "model_agreement.png")
+    print(f"plot_curves: wrote {out / 'model_agreement.png'}", file=sys.stderr)
+
+    # plot the calibration's window counts at tt
+    figure, axis = plt.subplots(figsize=(5, 3.4), dpi=110)
+    for name, target, label in (("tt_high_side_0", 362, "low side"), ("tt_high_side_1", 370, "high side")):
+        counts = window_counts(run, name)
+        axis.plot([time for _, _, time in counts], [count for _, count, _ in counts], marker="o", label=label)
+        axis.axhline(target, linestyle="--", linewidth=0.8, color=axis.lines[-1].get_color())
+        for bit, count, time in counts:
+            axis.annotate(f"bit {bit}", (time, count), fontsize=7, textcoords="offset points", xytext=(3, 3))
+    axis.set_xlabel("time of the decision (us)")
+    axis.set_ylabel("divided edges in 32 reference cycles")
+    axis.set_title(f"Band search at tt, {args.label}", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "calibration_tt.png")
+    print(f"plot_curves: wrote {out / 'calibration_tt.png'}", file=sys.stderr)
+
+    # plot the start-up at tt
+    figure, axis = plt.subplots(figsize=(5, 3.4), dpi=110)
+    for code in (0, 15):
+        path = run / "startup" / "tt" / f"startup_code{code}.data"
+        print(f"plot_curves: reading {path}", file=sys.stderr)
+        data = read_wrdata(path)
+        axis.plot(data["time"] * 1e9, data["vd"], linewidth=0.4, label=f"code {code}")
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel("outp - outn (V)")
+    axis.set_title(f"Start-up at tt, enable at 20 ns, {args.label}", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "startup_tt.png")
+    print(f"plot_curves: wrote {out / 'startup_tt.png'}", file=sys.stderr)
+
+    # plot the model's tuning at tt over the supply
+    if args.sweep:
+        table = sweep_table(args.sweep, "tt")
+        figure, axis = plt.subplots(figsize=(5, 3.4), dpi=110)
+        for code in (0, 5, 10, 15):
+            for supply, style in ((1.08, ":"), (1.2, "-"), (1.32, "--")):
+                volts = sorted(tune for (level, number, tune) in table if level == supply and number == code)
+                axis.plot(volts, [table[(supply, code, tune)] for tune in volts], style, linewidth=1,
+                          color=f"C{code // 5}", label=f"code {code}" if supply == 1.2 else None)
+        axis.set_xlabel("vtune (V)")
+        axis.set_ylabel("frequency (MHz)")
+        axis.set_title(f"Model at tt, 1.08 (dotted), 1.2 and 1.32 V (dashed), {Path(args.sweep).name}", fontsize=8)
+        axis.legend(fontsize=8)
+        axis.grid(alpha=0.3)
+        figure.tight_layout()
+        figure.savefig(out / "tuning_model_tt.png")
+        print(f"plot_curves: wrote {out / 'tuning_model_tt.png'}", file=sys.stderr)
 
 
 if __name__ == "__main__":
