@@ -160,14 +160,18 @@ cases:
 ## Running it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE d_cosim
-(its `ivlng.so`), Icarus Verilog 13, KLayout, Magic, Netgen, Python 3.11 and
+(its `ivlng.so`), OpenVAF, Icarus Verilog 13, KLayout, Magic, Netgen, OpenROAD
+with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 and
 `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off; `SIGNOFF OPEN` means every miss is on the pending
 list in `signoff/pending`.
 
 The main job, the calibration at typical for both ranges, draws and extracts the
-layout first and then prints the final codes and frequencies. It takes about
-15 to 20 minutes, the two runs side by side:
+layout first, then runs the whole circuit with the band search in d_cosim and
+prints each window count as the search takes it, with the simulated time of the
+decision and the seconds since the start, and at the end the final codes and
+frequencies. It took 16 minutes (957 s, the two runs side by side, beside other
+simulations) on the 8-core machine that ran CI:
 
     make calibrate
 
@@ -187,25 +191,60 @@ extracts them through `signoff extract` and merges each device's fingers into
 `vco_var.toml` run DRC, LVS and one row on each drawn block, and the bank's two
 planted faults (a layout short and a bit built from three units) must be caught.
 
-The logic bench judges complete band searches in Icarus against a behavioural
-oscillator that reads one frequency table a corner. A table holds lines of
-`code vtune_v f_mhz` for the 16 codes at vtune 0.2, 0.3 ... 1.0 V, and lines
-that begin with `#` are comments. Until the Verilog-A model writes fitted tables,
-`make logic` runs the bench on three synthetic ones in `tests/cases/`
-(`tests/cases/synthetic_tables.py` writes them). You can give your own tables
-like this:
+### The model
 
-    python3 -m bullseyevco.logicbench --folder build/logic --table tt=PATH --table ss_cold=PATH
+`model/vco_tank.va` is the tank and core in Verilog-A, compiled by OpenVAF at
+every run: the coil with its series loss, C(code, vtune, vdd) = C_fix +
+sum of b_k C_k + C_var(vtune, vdd), and a core whose negative conductance is
+limited by the tail current, i = -I_lim tanh(g_m v / I_lim). Each capacitance,
+loss and current limit is held at two swings (the oscillation at code 0 and at
+code 15), and the model moves between them with its own swing. The varactor is
+a tanh in vtune, shifted by the supply through vbvar, and the fixed part moves
+with the supply by its own slope.
 
-Each corner runs 62 searches: from reset, back to back with seeded prior codes,
-with high_side changed after each bit decision, restarted, landing just above the
-target, started on a clk_ref edge or through reset, after a range change with
-vtune at 0.2 or 1.0 V, with the target out of reach, on a part with 3 MHz steps
-at the worst quantisation, and with a dead, frozen or wrongly divided clock. A
-search is correct when it ends as described above, with vtune at 0.6 V, and a
-broken divided clock must end with code 1000 and both flags high. The bench also
-runs the reset testbench, and it stops with an error when a table is missing or
-garbled or when a simulation or a summary line is missing.
+`python3 -m bullseyevco.model` fits it at a corner from runs of the blocks that
+it makes itself through the sign-off header and netlist:
+
+1. The coil, the tank route and the LO load by AC, and vbvar against the supply.
+2. The core in its own oscillation, in the coil with an ideal capacitor and
+   resistor in place of the bank and varactors, at the capacitance of code 0,
+   of code 15, and of code 15 at a supply 50 mV higher. The core's capacitance
+   and conductance come from its current against the tank voltage.
+3. The bank (eight codes, a balanced set) and the divider input, driven by the
+   waveform of step 2, harmonics and mean level included.
+4. The varactors at tune 0.2 to 1.0 V, driven the same way, each through the
+   loop filter.
+
+C_fix is the core, the divider input, the bank at code 0, the LO load and the
+tank route. The bench `model` (every locked corner) then runs the model at the
+16 codes and 9 tune voltages and the transistor band bench in the same run, and
+prints the model's worst error against the transistors at 0.6 V, each C_fix
+term, and the model's band and tuning. Both run with the benches' 35 ps step
+limit. `make model-sweep` runs the model over the 16 codes, 0.2-1.0 V tune and
+1.08, 1.2 and 1.32 V at every corner and crossing into
+`doc/runs/model_sweep.txt`, and its table into `doc/runs/model_sweep_table.txt`.
+
+The model's supply terms are straight lines from 50 mV steps about the corner's
+own supply, so over the whole 1.08-1.32 V range they are an extrapolation. Its
+pushing at tt is 5.9 MHz/V over that range, where the transistors give
+1.9 MHz/V at 1.2 V.
+
+### The logic bench
+
+The bench `logic` fits the model at each locked corner, writes its table of
+frequency against code and tune (lines of `code vtune_v f_mhz`), and judges
+complete band searches in Icarus against a behavioural oscillator that reads
+those tables. Each corner runs 62 searches: from reset, back to back with seeded
+prior codes, with high_side changed after each bit decision, restarted, landing
+just above the target, started on a clk_ref edge or through reset, after a range
+change with vtune at 0.2 or 1.0 V returning to 0.6 V while cal_done is low, with
+the target out of reach, on a part with 3 MHz steps at the worst quantisation,
+and with a dead, frozen or wrongly divided clock. A search is correct when it
+ends on the highest code whose frequency at 0.6 V is at or above its target (or
+on the next one, less than a count below it), and a broken divided clock must end
+with code 1000 and both flags high. The bench also runs the reset testbench, and
+it stops with an error when a table is missing or garbled or when a simulation or
+a summary line is missing.
 
 | Figure | Meaning | Limit |
 |---|---|---|
@@ -213,21 +252,33 @@ garbled or when a simulation or a summary line is missing.
 | cases | complete searches judged | at least 100 |
 | reset_unknowns | unknown or high-impedance output bits after reset, with and without clocks | 0 |
 
-On the synthetic tables the bench judges 186 searches with no failure and no
-unknown output, in 10-12 s of CPU on one core. With the planted fault in
-`tests/faults/band_search_count_short.patch`, which drops each window's first
-divided edge, it reports 58 failures.
+`make logic` runs the bench through `signoff sim`. `make logic-synthetic` runs
+the searches alone on three synthetic tables in `tests/cases/`
+(`tests/cases/synthetic_tables.py` writes them) in about 10 s, and you can give
+your own tables:
+
+    python3 -m bullseyevco.logicbench --folder build/logic --table tt=PATH --table ss_cold=PATH
+
+With the planted fault in `tests/faults/band_search_count_short.patch`, which
+drops each window's first divided edge, the bench reported 58 failures on the
+synthetic tables.
+
+### The flow
 
 `make flow` takes the band search through the stock OpenROAD-flow-scripts flow in
 `$FLOW_HOME` (platform ihp-sg13g2) into `build/flow/`, in about two minutes, and
 prints the worst setup and hold slack of the routed block over the slow and fast
-corners and its route violations. The configuration, constraints and scripts are
-in `flow/`, and nothing of the flow itself is copied into the project.
+corners, with a 5 % derate, and its route violations. clk_div is constrained at
+270 MHz and clk_ref at 20 MHz, asynchronous to each other. The configuration,
+constraints and scripts are in `flow/`, and nothing of the flow itself is copied
+into the project. The bench `flow` runs the same script.
+
+### Other runs
 
 The design-review runs and the crossed corners are make targets outside CI, each
 recorded in `doc/runs/`: `make review-runs` (r1-headroom, r3-tank, r9-varactor,
-r6-divider), `make corners`, `make corners-tuning`, `make step-halving` and
-`make r10-timing`.
+r6-divider), `make corners`, `make corners-tuning`, `make step-halving`,
+`make r10-timing` and `make model-sweep`.
 
 ## Run times
 
