@@ -112,12 +112,13 @@ README names.
        own runs, the bank at code 0, the LO load (``benches/lo_load.spice``) and
        the tank route (``vco_route`` in ``design/vco_osc.spice``), each taken by
        the fit through its own subcircuit.
-     - The model bench prints each term at every locked corner. At ff_hot, code 0
-       and code 15: core 1.527 and 1.383 pF, divider 0.062 pF, bank at code 0
-       3.531 and 3.544 pF, LO load 0.030 pF, wires 0.030 pF; at ss_cold: core
-       1.085 and 0.960 pF, divider 0.071 pF, bank 3.824 and 3.834 pF. The model
-       is within 0.36 % of the transistors at ff_hot, 0.53 % at ss_cold and
-       0.39 % at tt (row model_agreement, limit 0.8 %).
+     - The model bench prints each term at every locked corner. In the CI run of
+       36293bf at ff_hot, code 0 and code 15: core 1.527 and 1.383 pF, divider
+       0.061 and 0.060 pF, bank at code 0 3.531 and 3.544 pF, LO load 0.030 pF,
+       wires 0.030 pF; at ss_cold: core 1.085 and 0.960 pF, divider 0.071 and
+       0.069 pF, bank 3.824 and 3.833 pF. The model is within 0.35 % of the
+       transistors at ff_hot, 0.53 % at ss_cold and 0.40 % at tt (row
+       model_agreement, limit 0.8 %).
      - met
    * - R9
      - The varactor range was not tied to the ports: tuning down at code 15,
@@ -239,7 +240,9 @@ README names.
        worst quantisation, ratios of 8 and 2, a cal_start edge on a clk_ref
        edge, cal_start held through reset, and tables shifted past either end
        of the band. On the RTL before the repairs the same bench gave 24
-       failures. ``make calibrate`` at tt lands on codes 8 and 5 as before.
+       failures. The CI run of 36293bf lands on codes 8 and 5 at tt, as
+       before, and on code 7 instead of 8 at ss_cold, low side, where code 8
+       lies 0.4 MHz below the target and now counts 361 (README, Results).
      - fixed, passes
    * - X7
      - CI used about 325 CPU-minutes (50 min on 8 cores), past a 2-core
@@ -250,7 +253,8 @@ README names.
        kit cells only where a signal enters an analog block), fingers merged
        in the extracted netlists, holds sized to the measured settling, a 35 ps
        step limit, and the configurations signed off side by side.
-     - ``.ci/run`` on a clean clone of commit ee1c787: 19 min 41 s on 8 cores,
-       150.1 CPU-minutes (0b9bd3c: 17 min 30 s, 133.1); bench times in the
-       README.
+     - ``.ci/run`` on a clean clone of commit 36293bf, with the model, logic and
+       flow benches and their faults: 26 min 59 s on 8 cores, 192.4
+       CPU-minutes (ee1c787, before them: 19 min 41 s, 150.1); bench times in
+       the README.
      - met

@@ -31,10 +31,11 @@ run as netlists extracted from their layout (Magic, capacitance only, each
 device's fingers merged by `layout/merge_fingers.py`), with the tank bus's
 resistance estimated from the drawn widths (0.2 ohm a side beside the coil). The
 bias block and the divider run as schematics, and the coil is its lumped model.
-None comes from the Verilog-A model, which is not built yet.
+The model rows compare the Verilog-A model, fitted from those same netlists, with
+the transistors, and the logic rows come from Icarus and the routed band search.
 
-The first table is the CI run (`.ci/run` on a clean clone of commit 0b9bd3c,
-2026-12-20, and again of ee1c787 with the same figures): `signoff/bullseyevco.toml` at the locked corners and
+The first table is the CI run (`.ci/run` on a clean clone of commit 36293bf,
+2026-12-20): `signoff/bullseyevco.toml` at the locked corners and
 `signoff/crossings.toml` at the MIM crossings and at ff, 1.08 V, 85 C. Mismatch
 rows take 10 fixed seeds at tt and give the worst sample.
 
@@ -53,18 +54,31 @@ rows take 10 fixed seeds at tt and give the worst sample.
 | band_step_min_mismatch, 10 seeds | at least 3 MHz | 4.79 | | | | | |
 | band_step_max_mismatch, 10 seeds | at most 10 MHz | 7.26 | | | | | |
 | calibration_typical, low / high range | at most 15 MHz | 2.76 / 0.52 | | | | | |
-| calibration, low / high range | at most 15 MHz | 2.76 / 0.52 | 0.31 / 0.89 | 2.04 / 2.51 | | | |
+| calibration, low / high range | at most 15 MHz | 2.76 / 0.52 | 7.01 / 0.88 | 2.04 / 2.51 | | | |
 | pushing, code 8 at 0.6 V | at most 25 MHz/V | 1.89 | 3.72 | 1.75 | 4.26 | 1.54 | 14.3 |
 | power, oscillating | at most 9 mW | 6.24 | | | | | |
-| model_agreement | at most 0.8 % | not built | | | | | |
+| model_agreement, worst code | at most 0.8 % | 0.40 | 0.53 | 0.35 | | | |
+| model_tuning_up / model_tuning_down (the project's own) | at least 28 MHz | 44.0 / 47.1 | 46.7 / 48.9 | 40.3 / 44.3 | | | |
 | phase_noise at 1 MHz, Leeson estimate (stretch) | at most -122 dBc/Hz | -128.0 | -129.1 | -127.1 | | | |
-| logic_failures, logic_cases, logic_reset | 0, at least 100, 0 | not built | | | | | |
-| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 ns, at most 0 | not built | | | | | |
+| logic_failures, logic_cases, logic_reset | 0, at least 100, 0 | 0, 186, 0 | | | | | |
+| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 ns, at most 0 | 1.079, 0.060, 0 | | | | | |
 | search_flags (the project's own row) | 0 failed cases | 0 | | | | | |
 
-The calibration lands on codes 8 and 5 at tt and ss_cold and on 8 and 4 at
-ff_hot (low and high range), after the window counts that the calibration bench
-prints as count_bit3 to count_bit0.
+The calibration lands on codes 8 and 5 at tt, 7 and 5 at ss_cold and 8 and 4
+at ff_hot (low and high range), after the window counts that the calibration
+bench prints as count_bit3 to count_bit0. At ss_cold, code 8 sits at 904.6 MHz,
+0.4 MHz below the low-side target of 905.0 MHz, so its window counts 361 or 362
+by the phase of the divided clock against the window. Earlier runs counted 362
+and kept it; since the inputs pass synchronisers the window opens two reference
+cycles later, the count is 361, and the search ends on code 7 at 911.3 MHz, 7.0
+MHz from 904.3 MHz. Both are correct ends.
+
+The logic rows run once, in Icarus on the model fitted at each locked corner and
+through the kit's OpenROAD flow, and the flow's worst setup path is the clk_div
+counter at the slow corner, its worst hold path a synchroniser stage at the fast
+one. Both planted faults of the configuration were caught: the counter that
+drops each window's first edge (logic_failures) and the V0 tap drawn a tenth as
+long (model_tuning_down, 8 MHz at tt in a scratch run).
 
 The second table holds the rows that CI does not run at the crossings, from
 `make corners` and `make corners-tuning` on commit d41dd65 (`doc/runs/`), with
@@ -97,9 +111,11 @@ phase noise.
 
 ![Band at 0.6 V tune](doc/band.png)
 ![Tuning at ss_cold](doc/tuning_ss_cold.png)
+![Model against transistors](doc/model_agreement.png)
 
 The plots are written by `scripts/plot_curves.py` (it needs matplotlib) from the
-CI run above; the core, bank and varactors in it were extracted.
+CI run above, where the core, bank and varactors were extracted, and from the
+model sweep's table. The datasheet, `doc/datasheet.rst`, holds the rest.
 
 ![Core layout](doc/layout_vco_core.png)
 ![Bank layout](doc/layout_vco_bank.png)
@@ -171,7 +187,7 @@ layout first, then runs the whole circuit with the band search in d_cosim and
 prints each window count as the search takes it, with the simulated time of the
 decision and the seconds since the start, and at the end the final codes and
 frequencies. It took 16 minutes (957 s, the two runs side by side, beside other
-simulations) on the 8-core machine that ran CI:
+simulations) on the project's 8-core machine:
 
     make calibrate
 
@@ -282,25 +298,28 @@ r6-divider), `make corners`, `make corners-tuning`, `make step-halving`,
 
 ## Run times
 
-CI on a clean clone of commit ee1c787 took 19 min 41 s on 8 cores and used
-150.1 CPU-minutes (8894 s user and 111 s system, as `/usr/bin/time` reported for
+CI on a clean clone of commit 36293bf took 26 min 59 s on 8 cores and used
+192.4 CPU-minutes (11386 s user and 160 s system, as `/usr/bin/time` reported for
 `.ci/run`), against 30 minutes and 200 CPU-minutes, so a 2-core machine needs
-about 75 minutes of CI's 120. The run of 0b9bd3c, with the same circuit, took
-17 min 30 s and 133.1 CPU-minutes, and the times a run below come from it. The five configurations run
-side by side, so more simulations than cores run at first, and each run's wall
-time below is longer than its own CPU time.
+about 96 minutes of CI's 120. The model and logic benches and the two faults that
+rerun them added about 40 CPU-minutes to the 150 of commit ee1c787. The five
+configurations run side by side, so more simulations than cores run at first,
+and each run's wall time below is longer than its own CPU time.
 
 | Bench | Simulated | Runs | Wall time a run |
 |---|---|---|---|
-| calibration | 8.5 us, the search in d_cosim | 6 (3 corners, 2 ranges) | 14-16 min |
-| tuning | 3.05 us | 3 | 3.1-4.7 min |
-| band | 1.3 us | 16 (6 corners, 10 seeds) | 1.1-3.4 min |
-| r9_varactor (vco_var) | 0.3 us | 6 | 3.2-3.4 min |
-| pushing | 0.6 us | 6 | 0.6-2.2 min |
-| startup | 2 x 0.18 us | 16 | 0.4-1.5 min |
-| bias_startup | 0.3 us | 3 | 0.4 min |
-| power | 0.35 us | 1 | 0.3 min |
-| phase_noise | 0.3 us and .noise | 3 | 0.3 min |
+| calibration | 8.7 us, the search in d_cosim | 6 (3 corners, 2 ranges) | 18.9-20.6 min |
+| tuning | 3.05 us | 3 | 4.1-5.7 min |
+| r9_varactor (vco_var) | 0.3 us | 6 | 3.1-3.3 min |
+| crossings: band, pushing, startup | as below | 3 each | 3.6, 1.5-2.3, 1.6-1.7 min |
+| model: fit, model and transistor band | 0.34 us core, 0.07 us bank, 0.36 us varactors, 1.3 us band | 3 | 2.7-2.9 min |
+| flow (OpenROAD, slow and fast corners) | | 1 | 1.9 min |
+| band | 1.3 us | 13 (3 corners, 10 seeds) | 1.5-1.8 min |
+| logic: three fits side by side, then Icarus | as model, less the band | 1 | 1.6 min |
+| pushing | 0.6 us | 3 | 0.6-0.7 min |
+| startup | 2 x 0.18 us | 13 | 0.3-0.5 min |
+| power, bias_startup, phase_noise | 0.35, 0.3, 0.3 us | 1, 3, 3 | 0.3-0.4 min |
+| faults (the two that rerun model and logic) | | 2 | 3.3 min together |
 
 `make r10-timing` times 1 us of the whole circuit with the band search in
 d_cosim: 126 s of CPU at tt and 122 s at ss_cold, beside five other
@@ -308,9 +327,8 @@ simulations (`doc/runs/r10_timing.txt`).
 
 ## Status
 
-What is not met or not built yet stands in `signoff/pending`, and `signoff run`
-prints it. The Verilog-A model, the logic's flow and the fault that moves a
-model figure are not built yet, and the logic bench runs on synthetic tables
-until the model writes fitted ones. The design-review findings and
-their runs are in `doc/design_review.rst`, the design failures met so far in
-`doc/design_notes.rst`.
+Every row of the specification and every part is built, and `signoff/pending`
+is empty: the CI run of 36293bf ended SIGNOFF PASS on all five configurations.
+The design-review findings and their runs are in `doc/design_review.rst`, the
+design failures met so far in `doc/design_notes.rst`, and the datasheet in
+`doc/datasheet.rst`.
