@@ -590,6 +590,13 @@ def agreement(folder, header, netlist, vdd):
     figure("error_worst_code", worst)
 
 
+def worst_figures(per_supply):
+    """The worst of each band and tuning figure over several supplies."""
+    if not per_supply:
+        raise ModelError("no supply to take the worst of")
+    return {name: WORST[name](figures[name] for figures in per_supply) for name in per_supply[0]}
+
+
 def sweep(folder, header, netlist, vdd):
     """The model's band and tuning over the 16 codes, the tune range and the supply range."""
     fit = fit_corner(folder / "fit", header, netlist, vdd)
@@ -597,13 +604,13 @@ def sweep(folder, header, netlist, vdd):
     table = model_table(folder / "run", fit, SUPPLIES)
     for (supply, code, tune), (f_model, a_model) in sorted(table.items()):
         report(f"table {supply:.2f} {code} {tune:.1f} {f_model:.3f} {a_model:.3f}")
-    worst = {}
+    per_supply = []
     for supply in SUPPLIES:
         figures = tuning_figures({(code, tune): table[(supply, code, tune)][0]
                                   for code in range(16) for tune in TUNE_VOLTS})
         report(" ".join(f"{name} {value:.2f}" for name, value in figures.items()) + f" at {supply:.2f} V")
-        for name, value in figures.items():
-            worst[name] = WORST[name](worst.get(name, value), value)
+        per_supply.append(figures)
+    worst = worst_figures(per_supply)
     for name, value in worst.items():
         figure(name, value)
     pushing = [abs(table[(SUPPLIES[-1], 8, 0.6)][0] - table[(SUPPLIES[0], 8, 0.6)][0]) / (SUPPLIES[-1] - SUPPLIES[0])]

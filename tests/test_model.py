@@ -16,6 +16,9 @@ from bullseyevco.model import (
     printed,
     tank_waveform,
     tuning_figures,
+    window_mean,
+    worst_figures,
+    drive_sources,
     TUNE_VOLTS,
 )
 
@@ -200,3 +203,37 @@ def test_corner_header_refuses_a_garbled_header():
     corner = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}
     with pytest.raises(ModelError):
         corner_header(HEADER.replace(".temp 27\n", ""), corner)
+
+
+def test_worst_over_supplies_either_order():
+    low = {"f_top_mhz": 950.0, "f_bottom_mhz": 870.0, "step_min_mhz": 5.0, "step_max_mhz": 7.0,
+           "tuning_up_mhz": 40.0, "tuning_down_mhz": 45.0}
+    high = {"f_top_mhz": 945.0, "f_bottom_mhz": 880.0, "step_min_mhz": 4.0, "step_max_mhz": 8.0,
+            "tuning_up_mhz": 42.0, "tuning_down_mhz": 41.0}
+    expected = {"f_top_mhz": 945.0, "f_bottom_mhz": 880.0, "step_min_mhz": 4.0, "step_max_mhz": 8.0,
+                "tuning_up_mhz": 40.0, "tuning_down_mhz": 41.0}
+    assert worst_figures([low, high]) == expected
+    assert worst_figures([high, low]) == expected
+    with pytest.raises(ModelError):
+        worst_figures([])
+
+
+def test_window_mean_of_a_sine():
+    time = np.arange(20001) / (2000 * FREQUENCY)
+    value = 0.3 + 0.2 * np.sin(OMEGA * time)
+    assert window_mean(time, value, time[-1], FREQUENCY) == pytest.approx(0.3, abs=1e-4)
+    with pytest.raises(ModelError):
+        window_mean(time, value, time[0], FREQUENCY)
+
+
+def test_drive_reproduces_the_waveform():
+    wave = (FREQUENCY, [(1, 0.65, 0.2), (3, 0.03, 1.0)], [(0, 0.3, 0.0), (2, 0.02, 0.5)])
+    other = (0.9 * FREQUENCY, [(1, 0.6, 0.0)], [(0, 0.31, 0.0)])
+    lines = drive_sources([wave, other])
+    assert len(lines) == 2 and lines[0].startswith("Bwave_p wave_p 0 v = ")
+    expression = lines[0].split(" v = ", 1)[1]
+    at = 3.1e-9
+    value = eval(expression, {"sin": math.sin, "tanh": math.tanh, "time": at, "t_high": 1e-6})
+    expected = 0.3 + 0.02 * math.sin(2 * OMEGA * at + 0.5) + 0.5 * (0.65 * math.sin(OMEGA * at + 0.2)
+                                                                    + 0.03 * math.sin(3 * OMEGA * at + 1.0))
+    assert value == pytest.approx(expected, rel=1e-5)
