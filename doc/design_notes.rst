@@ -458,6 +458,16 @@ Run time at the crossings and the time step
    calibration runs leave. CI on a clean clone of commit ee1c787 took 19.7
    minutes on 8 cores and 150.1 CPU-minutes.
 
+Model fit near the CPU budget
+   The model fit runs three times in CI for the model bench, three times for the
+   logic bench and once more each for the two faults that rerun them. With all
+   16 bank codes side by side and 40 cycles a waveform, the bank run alone took
+   67 s of CPU a fit, which would have put CI near 200 CPU-minutes. Eight codes
+   in a balanced set fit the bits as well as sixteen (14 fF at the worst code),
+   and the bank settles within 10 cycles of each waveform, so the bank now runs
+   eight codes for 20 cycles a waveform. CI on a clean clone of commit 36293bf
+   took 27.0 minutes on 8 cores and 192.4 CPU-minutes.
+
 
 Logic flow
 ----------
