@@ -41,6 +41,7 @@ SUPPLY_STEP = 0.05
 MODEL_START_NS = 300
 MODEL_WINDOW_NS = 40
 MODEL_STEP = "35p"
+MODEL_SWING_MIN = 0.1
 
 
 class ModelError(Exception):
@@ -520,9 +521,15 @@ def run_model(folder, fit, points, stop_ns=MODEL_START_NS + MODEL_WINDOW_NS):
     data = read_wrdata(folder / "model_run.data")
     time = data["time"]
     results = []
-    for index in range(len(points)):
+    for index, point in enumerate(points):
         value = data[f"d{index}"]
-        results.append((frequency(time, value, time[0], time[-1]) / 1e6, swing(time, value, time[0], time[-1])))
+        half = 0.5 * (time[0] + time[-1])
+        early, late = swing(time, value, time[0], half), swing(time, value, half, time[-1])
+        # a model that does not hold its swing gives no frequency
+        if min(early, late) < MODEL_SWING_MIN or late < 0.98 * early:
+            raise ModelError(f"the model at code {point[0]}, {point[1]} V tune, {point[2]} V does not hold its"
+                             f" swing ({early:.3f} then {late:.3f} Vpp)")
+        results.append((frequency(time, value, time[0], time[-1]) / 1e6, late))
     return results
 
 
@@ -545,15 +552,14 @@ def transistor_band(folder, header, netlist):
     return [found[code] for code in range(16)]
 
 
-def tuning_figures(table, prefix=""):
+def tuning_figures(table):
     """Band and tuning figures of a {(code, tune): MHz} table at one supply."""
     centre = [table[(code, 0.6)] for code in range(16)]
     steps = [centre[code] - centre[code + 1] for code in range(15)]
     up = min(max(table[(code, tune)] for tune in TUNE_VOLTS) - centre[code] for code in range(16))
     down = min(centre[code] - min(table[(code, tune)] for tune in TUNE_VOLTS) for code in range(16))
-    return {f"{prefix}f_top_mhz": max(centre), f"{prefix}f_bottom_mhz": min(centre),
-            f"{prefix}step_min_mhz": min(steps), f"{prefix}step_max_mhz": max(steps),
-            f"{prefix}tuning_up_mhz": up, f"{prefix}tuning_down_mhz": down}
+    return {"f_top_mhz": max(centre), "f_bottom_mhz": min(centre), "step_min_mhz": min(steps),
+            "step_max_mhz": max(steps), "tuning_up_mhz": up, "tuning_down_mhz": down}
 
 
 def model_table(folder, fit, supplies):
