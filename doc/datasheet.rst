@@ -50,8 +50,9 @@ Using it
 --------
 
 Raise en and cal_start together, with the reference running and vtune held at
-0.6 V. The oscillator starts within 200 ns and its bias settles within 0.6 us, and
-the search waits 16 reference cycles before its first window. While cal_done is
+0.6 V. The oscillator reaches its swing within 62 ns of en at every corner run,
+and the search waits 16 reference cycles (0.8 us) for the bias and the loop to
+settle before its first window. While cal_done is
 low your loop must hold vtune at 0.6 V. When cal_done rises, read cal_fail: low
 means the code is set and the loop can take over.
 
