@@ -255,6 +255,6 @@ README names.
        step limit, and the configurations signed off side by side.
      - ``.ci/run`` on a clean clone of commit 36293bf, with the model, logic and
        flow benches and their faults: 26 min 59 s on 8 cores, 192.4
-       CPU-minutes (ee1c787, before them: 19 min 41 s, 150.1); bench times in
-       the README.
+       CPU-minutes, and of da829e3: 27 min 55 s, 199.3 CPU-minutes (ee1c787,
+       before them: 19 min 41 s, 150.1); bench times in the README.
      - met
