@@ -10,6 +10,8 @@ import zlib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .rtlbench import BenchError, compile_bench, summary
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "band_search.sv"
 BENCHES = ROOT / "tests" / "rtl"
@@ -25,11 +27,6 @@ CODE_START = 8
 RECORD = re.compile(r"^record kind=(search|failure) range=([01]) code=(\S+) done=(\S) fail=(\S) mhz=([^|]*)\|\s*(.*)$")
 SEARCHES = re.compile(r"^logic: (\d+) searches$")
 RESET_UNKNOWNS = re.compile(r"^reset: (\d+) unknown outputs$")
-CHECKS = re.compile(r"^(\d+) passed, (\d+) failed$")
-
-
-class BenchError(Exception):
-    """A table, a compile or a simulation that the bench cannot use."""
 
 
 @dataclass
@@ -173,26 +170,13 @@ def parse_reset(text):
     """(unknown output bits, passed checks, failed checks) from the reset bench."""
     unknowns = [RESET_UNKNOWNS.match(line.strip()) for line in text.splitlines()]
     unknowns = [found for found in unknowns if found]
-    checks = [CHECKS.match(line.strip()) for line in text.splitlines()]
-    checks = [found for found in checks if found]
     if len(unknowns) != 1:
         raise BenchError(f"expected one 'reset: N unknown outputs' line, found {len(unknowns)}")
-    if len(checks) != 1:
-        raise BenchError(f"expected one 'N passed, N failed' line, found {len(checks)}")
-    return int(unknowns[0].group(1)), int(checks[0].group(1)), int(checks[0].group(2))
+    passed, failed = summary(text)
+    return int(unknowns[0].group(1)), passed, failed
 
 
 # simulation
-def compile_bench(sources, image):
-    missing = [str(path) for path in sources if not path.is_file()]
-    if missing:
-        raise BenchError(f"missing {', '.join(missing)}")
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in sources],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"iverilog failed: {result.stderr.strip()}")
-
-
 def simulate(image, arguments, log):
     result = subprocess.run(["vvp", "-n", str(image)] + arguments, capture_output=True, text=True, timeout=600)
     log.write_text(result.stdout + result.stderr)

@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .waveform import WaveformError, frequency, read_wrdata, rising_crossings, swing
+from .post import code_frequencies, codes, figure, holding_frequency
+from .waveform import WaveformError, read_wrdata, rising_crossings, swing
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCE = ROOT / "model" / "vco_tank.va"
@@ -41,7 +42,6 @@ SUPPLY_STEP = 0.05
 MODEL_START_NS = 300
 MODEL_WINDOW_NS = 40
 MODEL_STEP = "35p"
-MODEL_SWING_MIN = 0.1
 
 
 class ModelError(Exception):
@@ -50,12 +50,6 @@ class ModelError(Exception):
 
 def report(message):
     print(f"model: {message}", file=sys.stderr, flush=True)
-
-
-def figure(name, value):
-    if not math.isfinite(value):
-        raise ModelError(f"{name} is {value}")
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 # Fourier coefficients of a block's current
@@ -523,20 +517,16 @@ def run_model(folder, fit, points, stop_ns=MODEL_START_NS + MODEL_WINDOW_NS):
     results = []
     for index, point in enumerate(points):
         value = data[f"d{index}"]
-        half = 0.5 * (time[0] + time[-1])
-        early, late = swing(time, value, time[0], half), swing(time, value, half, time[-1])
-        # a model that does not hold its swing gives no frequency
-        if min(early, late) < MODEL_SWING_MIN or late < 0.98 * early:
-            raise ModelError(f"the model at code {point[0]}, {point[1]} V tune, {point[2]} V does not hold its"
-                             f" swing ({early:.3f} then {late:.3f} Vpp)")
-        results.append((frequency(time, value, time[0], time[-1]) / 1e6, late))
+        try:
+            mhz = holding_frequency(time, value, time[0], time[-1]) / 1e6
+        except WaveformError as error:
+            raise ModelError(f"the model at code {point[0]}, {point[1]} V tune, {point[2]} V: {error}") from None
+        results.append((mhz, swing(time, value, 0.5 * (time[0] + time[-1]), time[-1])))
     return results
 
 
 # Transistor band, as the band bench runs it
 def transistor_band(folder, header, netlist):
-    from .post import code_frequencies, codes
-
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     ngspice_init(folder)

@@ -11,7 +11,7 @@ SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$")
 
 
 class BenchError(Exception):
-    """A testbench that did not run or printed no summary."""
+    """A table, a testbench or a simulation that cannot give its figures."""
 
 
 def summary(text):
@@ -23,11 +23,8 @@ def summary(text):
     return int(found[0].group(1)), int(found[0].group(2))
 
 
-def run(bench, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    image = folder / f"{bench}.vvp"
-    sources = [ROOT / "rtl" / "band_search.sv", ROOT / "tests" / "rtl" / "vco_model.sv",
-               ROOT / "tests" / "rtl" / f"{bench}.sv"]
+def compile_bench(sources, image):
+    """Compile a testbench and its sources into one Icarus image."""
     missing = [str(path) for path in sources if not path.is_file()]
     if missing:
         raise BenchError(f"missing {', '.join(missing)}")
@@ -35,6 +32,13 @@ def run(bench, folder):
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed: {compiled.stderr.strip()}")
+
+
+def run(bench, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / f"{bench}.vvp"
+    compile_bench([ROOT / "rtl" / "band_search.sv", ROOT / "tests" / "rtl" / "vco_model.sv",
+                   ROOT / "tests" / "rtl" / f"{bench}.sv"], image)
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
     passed, failed = summary(result.stdout)
     if result.returncode != 0 and failed == 0:
