@@ -42,7 +42,8 @@ def model_against_transistors(run):
     for corner in CORNERS:
         path = run / "model" / corner / "command.log"
         print(f"plot_curves: reading {path}", file=sys.stderr)
-        rows = {int(code): (float(model), float(transistor)) for code, model, transistor in line.findall(path.read_text())}
+        rows = {int(code): (float(model), float(transistor))
+                for code, model, transistor in line.findall(path.read_text())}
         if sorted(rows) != list(range(16)):
             raise SystemExit(f"plot_curves: {path} does not hold the 16 codes")
         found[corner] = [rows[code] for code in range(16)]
@@ -75,6 +76,19 @@ def window_counts(run, name):
     return [(int(bit), int(count), float(time)) for bit, count, time in counts]
 
 
+def finish(figure, axis, xlabel, ylabel, title, path, title_size=9):
+    """Label, save and close a plot."""
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=title_size)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    print(f"plot_curves: wrote {path}", file=sys.stderr)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="a signoff run's spec folder, e.g. build/signoff/bullseyevco/spec")
@@ -90,14 +104,7 @@ def main(argv=None):
     for corner, series in band_curves(run).items():
         axis.plot(range(16), series, marker="o", markersize=3, label=corner)
     axis.axhspan(890, 940, color="0.9", label="890-940 MHz")
-    axis.set_xlabel("code")
-    axis.set_ylabel("frequency at 0.6 V tune (MHz)")
-    axis.set_title(f"Band, {args.label}", fontsize=9)
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "band.png")
-    print(f"plot_curves: wrote {out / 'band.png'}", file=sys.stderr)
+    finish(figure, axis, "code", "frequency at 0.6 V tune (MHz)", f"Band, {args.label}", out / "band.png")
 
     # plot tuning at ss_cold
     table = tuning_curves(run, "ss_cold")
@@ -105,14 +112,8 @@ def main(argv=None):
     for code in (0, 5, 10, 15):
         volts = [0.2, 0.6, 1.0]
         axis.plot(volts, [table[(v, code)] for v in volts], marker="o", markersize=3, label=f"code {code}")
-    axis.set_xlabel("vtune (V)")
-    axis.set_ylabel("frequency (MHz)")
-    axis.set_title(f"Tuning at ss_cold, {args.label}", fontsize=9)
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "tuning_ss_cold.png")
-    print(f"plot_curves: wrote {out / 'tuning_ss_cold.png'}", file=sys.stderr)
+    finish(figure, axis, "vtune (V)", "frequency (MHz)",
+           f"Tuning at ss_cold, {args.label}", out / "tuning_ss_cold.png")
 
     # plot the model against the transistors
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=110)
@@ -120,14 +121,8 @@ def main(argv=None):
         errors = [100 * (model - transistor) / transistor for model, transistor in rows]
         axis.plot(range(16), errors, marker="o", markersize=3, label=corner)
     axis.axhspan(-0.8, 0.8, color="0.9", label="+-0.8 %")
-    axis.set_xlabel("code")
-    axis.set_ylabel("model - transistors at 0.6 V (%)")
-    axis.set_title(f"Model against transistors, {args.label}", fontsize=9)
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "model_agreement.png")
-    print(f"plot_curves: wrote {out / 'model_agreement.png'}", file=sys.stderr)
+    finish(figure, axis, "code", "model - transistors at 0.6 V (%)",
+           f"Model against transistors, {args.label}", out / "model_agreement.png")
 
     # plot the calibration's window counts at tt
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=110)
@@ -137,14 +132,8 @@ def main(argv=None):
         axis.axhline(target, linestyle="--", linewidth=0.8, color=axis.lines[-1].get_color())
         for bit, count, time in counts:
             axis.annotate(f"bit {bit}", (time, count), fontsize=7, textcoords="offset points", xytext=(3, 3))
-    axis.set_xlabel("time of the decision (us)")
-    axis.set_ylabel("divided edges in 32 reference cycles")
-    axis.set_title(f"Band search at tt, {args.label}", fontsize=9)
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "calibration_tt.png")
-    print(f"plot_curves: wrote {out / 'calibration_tt.png'}", file=sys.stderr)
+    finish(figure, axis, "time of the decision (us)", "divided edges in 32 reference cycles",
+           f"Band search at tt, {args.label}", out / "calibration_tt.png")
 
     # plot the start-up at tt
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=110)
@@ -153,14 +142,8 @@ def main(argv=None):
         print(f"plot_curves: reading {path}", file=sys.stderr)
         data = read_wrdata(path)
         axis.plot(data["time"] * 1e9, data["vd"], linewidth=0.4, label=f"code {code}")
-    axis.set_xlabel("time (ns)")
-    axis.set_ylabel("outp - outn (V)")
-    axis.set_title(f"Start-up at tt, enable at 20 ns, {args.label}", fontsize=9)
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "startup_tt.png")
-    print(f"plot_curves: wrote {out / 'startup_tt.png'}", file=sys.stderr)
+    finish(figure, axis, "time (ns)", "outp - outn (V)",
+           f"Start-up at tt, enable at 20 ns, {args.label}", out / "startup_tt.png")
 
     # plot the model's tuning at tt over the supply
     if args.sweep:
@@ -171,14 +154,9 @@ def main(argv=None):
                 volts = sorted(tune for (level, number, tune) in table if level == supply and number == code)
                 axis.plot(volts, [table[(supply, code, tune)] for tune in volts], style, linewidth=1,
                           color=f"C{code // 5}", label=f"code {code}" if supply == 1.2 else None)
-        axis.set_xlabel("vtune (V)")
-        axis.set_ylabel("frequency (MHz)")
-        axis.set_title(f"Model at tt, 1.08 (dotted), 1.2 and 1.32 V (dashed), {Path(args.sweep).name}", fontsize=8)
-        axis.legend(fontsize=8)
-        axis.grid(alpha=0.3)
-        figure.tight_layout()
-        figure.savefig(out / "tuning_model_tt.png")
-        print(f"plot_curves: wrote {out / 'tuning_model_tt.png'}", file=sys.stderr)
+        finish(figure, axis, "vtune (V)", "frequency (MHz)",
+               f"Model at tt, 1.08 (dotted), 1.2 and 1.32 V (dashed), {Path(args.sweep).name}",
+               out / "tuning_model_tt.png", title_size=8)
 
 
 if __name__ == "__main__":
