@@ -40,9 +40,9 @@ pytest: $(VENV)/ready
 
 rtl-test: $(RTL_BENCHES:%=build/rtl/%.pass)
 
-build/rtl/%.pass: tests/rtl/%.sv tests/rtl/vco_model.sv rtl/band_search.sv
+build/rtl/%.pass: tests/rtl/%.sv tests/rtl/vco_model.sv tests/rtl/search_tasks.svh rtl/band_search.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o build/rtl/$*.vvp rtl/band_search.sv tests/rtl/vco_model.sv $<
+	iverilog -g2012 -Wall -I tests/rtl -o build/rtl/$*.vvp rtl/band_search.sv tests/rtl/vco_model.sv $<
 	vvp -n build/rtl/$*.vvp
 	touch $@
 

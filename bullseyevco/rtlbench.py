@@ -28,8 +28,8 @@ def compile_bench(sources, image):
     missing = [str(path) for path in sources if not path.is_file()]
     if missing:
         raise BenchError(f"missing {', '.join(missing)}")
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in sources],
-                              capture_output=True, text=True)
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tests" / "rtl"), "-o", str(image)]
+                              + [str(path) for path in sources], capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed: {compiled.stderr.strip()}")
 

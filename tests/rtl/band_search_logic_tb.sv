@@ -8,6 +8,7 @@ module band_search_logic_tb;
   localparam int STUCK_HIGH = 2;
 
   localparam int  SEARCH_TIMEOUT = 400;
+  localparam int  START_WAIT     = 6;
   localparam int  CENTRE_INDEX   = 4;
   localparam real CENTRE_V       = 0.6;
   localparam real LOOP_TAU_NS    = 150.0;
@@ -108,11 +109,7 @@ module band_search_logic_tb;
     osc.align($dist_uniform(seed, 1, 999) / 1000.0 * 4000.0 / osc.frequency_mhz());
   endtask
 
-  // Wait for the synchronisers to pass a start on
-  task automatic wait_started();
-    for (int cycle = 0; cycle < 6 && cal_done !== 1'b0; cycle++)
-      @(negedge clk_ref);
-  endtask
+  `include "search_tasks.svh"
 
   // Set the range and raise cal_start for two cycles
   task automatic start_search(input bit range);
@@ -122,14 +119,6 @@ module band_search_logic_tb;
     cal_start = 1'b1;
     repeat (2) @(negedge clk_ref);
     cal_start = 1'b0;
-    wait_started();
-  endtask
-
-  // Start by a bare range change
-  task automatic change_range(input bit range);
-    @(negedge clk_ref);
-    high_side = range;
-    @(negedge clk_ref);
     wait_started();
   endtask
 
@@ -144,36 +133,11 @@ module band_search_logic_tb;
     #1;
   endtask
 
-  // Wait for bit decisions, seen as code changes or the rise of cal_done
-  task automatic wait_decisions(input int decisions);
-    logic [3:0] code_last;
-    logic       done_last;
-    int         seen, cycles;
-    code_last = code;
-    done_last = cal_done;
-    seen = 0;
-    cycles = 0;
-    while (seen < decisions && cycles < SEARCH_TIMEOUT) begin
-      @(posedge clk_ref);
-      #1;
-      cycles++;
-      if (code != code_last || (cal_done && !done_last))
-        seen++;
-      code_last = code;
-      done_last = cal_done;
-    end
-  endtask
-
   // Run one search and record it
   task automatic search(input string label, input bit range, input bit failure);
     start_search(range);
     wait_done();
     record(label, range, failure);
-  endtask
-
-  // Idle for a seeded number of cycles
-  task automatic idle_gap();
-    repeat ($dist_uniform(seed, 1, 40)) @(negedge clk_ref);
   endtask
 
   // Pulse reset and let the synchroniser release it

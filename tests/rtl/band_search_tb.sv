@@ -6,6 +6,7 @@ module band_search_tb;
   import vco_table::*;
 
   localparam int SEARCH_TIMEOUT = 400;
+  localparam int START_WAIT     = 4;
   localparam int SEARCH_CYCLES  = 164;
 
   logic       clk_ref   = 1'b0;
@@ -26,11 +27,7 @@ module band_search_tb;
 
   vco_model #(.PHASE_NS(1.37)) osc (.code, .clk_div);
 
-  // Wait for the synchronisers to pass a start on
-  task automatic wait_started();
-    for (int cycle = 0; cycle < 4 && cal_done !== 1'b0; cycle++)
-      @(negedge clk_ref);
-  endtask
+  `include "search_tasks.svh"
 
   // Set the range and raise cal_start for two cycles on the same edge
   task automatic start_search(input bit range);
@@ -42,14 +39,6 @@ module band_search_tb;
     wait_started();
   endtask
 
-  // Start by a bare range change
-  task automatic change_range(input bit range);
-    @(negedge clk_ref);
-    high_side = range;
-    @(negedge clk_ref);
-    wait_started();
-  endtask
-
   // Wait for cal_done and count the cycles
   task automatic wait_done(output int cycles);
     cycles = 0;
@@ -58,26 +47,6 @@ module band_search_tb;
       cycles++;
     end
     #1;
-  endtask
-
-  // Wait for bit decisions, seen as code changes or the rise of cal_done
-  task automatic wait_decisions(input int decisions);
-    logic [3:0] code_last;
-    logic       done_last;
-    int         seen, cycles;
-    code_last = code;
-    done_last = cal_done;
-    seen = 0;
-    cycles = 0;
-    while (seen < decisions && cycles < SEARCH_TIMEOUT) begin
-      @(posedge clk_ref);
-      #1;
-      cycles++;
-      if (code != code_last || (cal_done && !done_last))
-        seen++;
-      code_last = code;
-      done_last = cal_done;
-    end
   endtask
 
   // Check one finished search against the oscillator table
@@ -106,11 +75,6 @@ module band_search_tb;
       side = "high";
     $display("%s: scale %.4f, %s range, code %0d, expected %s, done %b fail %b, %0d cycles: %s",
              label, osc.scale, side, code, allowed, cal_done, cal_fail, cycles, verdict);
-  endtask
-
-  // Idle for a random number of cycles to vary the clock phase
-  task automatic idle_gap();
-    repeat ($dist_uniform(seed, 1, 40)) @(negedge clk_ref);
   endtask
 
   // Pick a table on which a low- or high-range search ends on the given code with margin
