@@ -465,9 +465,10 @@ Model fit near the CPU budget
    67 s of CPU a fit, which would have put CI near 200 CPU-minutes. Eight codes
    in a balanced set fit the bits as well as sixteen (14 fF at the worst code),
    and the bank settles within 10 cycles of each waveform, so the bank now runs
-   eight codes for 20 cycles a waveform. CI on clean clones of commits 36293bf
-   and da829e3 took 27.0 and 27.9 minutes on 8 cores and 192.4 and 199.3
-   CPU-minutes, so the budget still holds with almost no room.
+   eight codes for 20 cycles a waveform. CI on clean clones of commits
+   36293bf, da829e3 and 814a713 took 27.0, 27.9 and 28.4 minutes on 8 cores
+   and 192.4, 199.3 and 199.7 CPU-minutes, so the budget still holds with
+   almost no room.
 
 
 Logic flow

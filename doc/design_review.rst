@@ -253,8 +253,9 @@ README names.
        kit cells only where a signal enters an analog block), fingers merged
        in the extracted netlists, holds sized to the measured settling, a 35 ps
        step limit, and the configurations signed off side by side.
-     - ``.ci/run`` on a clean clone of commit 36293bf, with the model, logic and
-       flow benches and their faults: 26 min 59 s on 8 cores, 192.4
-       CPU-minutes, and of da829e3: 27 min 55 s, 199.3 CPU-minutes (ee1c787,
-       before them: 19 min 41 s, 150.1); bench times in the README.
+     - ``.ci/run`` on clean clones, with the model, logic and flow benches and
+       their faults: 26 min 59 s and 192.4 CPU-minutes for commit 36293bf,
+       27 min 55 s and 199.3 for da829e3, 28 min 25 s and 199.7 for 814a713,
+       all on 8 cores (ee1c787, before them: 19 min 41 s, 150.1); bench times
+       in the README.
      - met

@@ -300,10 +300,11 @@ r6-divider), `make corners`, `make corners-tuning`, `make step-halving`,
 
 CI on a clean clone of commit 36293bf took 26 min 59 s on 8 cores and used
 192.4 CPU-minutes (11386 s user and 160 s system, as `/usr/bin/time` reported for
-`.ci/run`), against 30 minutes and 200 CPU-minutes. A clean clone of da829e3,
-with the same circuits and benches and the same figures, took 27 min 55 s and
-199.3 CPU-minutes (11794 s user and 163 s system), so the budget holds with
-almost no room, and a 2-core machine needs about 100 minutes of CI's 120. The model and logic benches and the two faults that
+`.ci/run`), against 30 minutes and 200 CPU-minutes. Clean clones of da829e3
+and 814a713, with the same circuits and benches and the same figures, took
+27 min 55 s and 199.3 CPU-minutes (11794 s user and 163 s system) and 28 min
+25 s and 199.7 CPU-minutes (11811 s user and 169 s system). The budget holds
+with almost no room, and a 2-core machine needs about 100 minutes of CI's 120. The model and logic benches and the two faults that
 rerun them added about 40 CPU-minutes to the 150 of commit ee1c787. The five
 configurations run side by side, so more simulations than cores run at first,
 and each run's wall time below is longer than its own CPU time.
