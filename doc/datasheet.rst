@@ -49,12 +49,14 @@ is still at or above the target.
 Using it
 --------
 
-Raise en and cal_start together, with the reference running and vtune held at
-0.6 V. The oscillator reaches its swing within 62 ns of en at every corner run,
-and the search waits 16 reference cycles (0.8 us) for the bias and the loop to
-settle before its first window. While cal_done is
-low your loop must hold vtune at 0.6 V. When cal_done rises, read cal_fail: low
-means the code is set and the loop can take over.
+Raise en only once vdd is within 1.08-1.32 V. With en high while the supply
+ramps, the bias can stay off for microseconds, and it does at ss, -40 C. Raise
+cal_start with en, with the reference running and vtune held at 0.6 V. The
+oscillator reaches its swing within 62 ns of en at every corner run, and the
+search waits 16 reference cycles (0.8 us) for the bias and the loop to settle
+before its first window. While cal_done is low your loop must hold vtune at
+0.6 V. When cal_done rises, read cal_fail: low means the code is set and the
+loop can take over.
 
 Pulling high_side to the other range restarts the search from code 1000. A search
 takes 166 reference cycles (8.3 us), and 37 cycles more when it ends on code 0000.
@@ -74,7 +76,9 @@ Ports
      - 1.08-1.32 V
    * - en
      - in
-     - enable, CMOS level; low powers every block down
+     - enable, CMOS level; low powers every block down. Raise en only once vdd is
+       within 1.08-1.32 V. With en high while the supply ramps, the bias can stay
+       off for microseconds, and it does at ss, -40 C
    * - vtune
      - in
      - tune voltage, 0.2-1.0 V; the frequency falls as vtune rises. Drive it
@@ -87,7 +91,9 @@ Ports
      - bank code from the band search
    * - outp, outn
      - out
-     - tank, to the LO buffer (60 fF a side)
+     - tank, to the LO buffer. 60 fF a side, which the band figures need. A
+       lighter load moves the band up, and with none, code 15 sits above 890 MHz
+       at ff, -40 C
    * - div_out
      - out
      - tank frequency divided by four, CMOS, to the band search's clk_div
@@ -161,7 +167,9 @@ Operating conditions
      - 4 nH differential, 2.3 ohm series (Q = 10 at 915 MHz)
      - outside the IP
    * - Loads
-     - 60 fF a side on outp and outn; one kit inverter on div_out
+     - 60 fF a side on outp and outn, which the band figures need. A lighter
+       load moves the band up, and with none, code 15 sits above 890 MHz at ff,
+       -40 C. One kit inverter on div_out
      -
 
 Electrical characteristics
@@ -285,11 +293,11 @@ step-halving``). The figures are as simulated.
      - CI, corners
    * - Supply pushing
      - code 8, 0.6 V, vdd +-25 mV
-     - 0.88
-     - 1.89
-     - 14.3
+     - withdrawn
+     - withdrawn
+     - withdrawn
      - MHz/V
-     - CI, corners
+     - pushing bench, see below
    * - Supply pushing over 1.08-1.32 V
      - code 8, 0.6 V
      - 1.7
@@ -323,9 +331,11 @@ The phase-noise figure is not a simulation of phase noise. It is Leeson's
 formula with the tank's noise current from .noise at the biased operating point
 and the simulated swing, because ngspice has no periodic noise analysis.
 
-The model's supply pushing is a straight-line extrapolation from 50 mV about
-each corner's own supply (see Model below), and it reads high against the
-transistors' 1.89 MHz/V at tt, so take the transistor row for design.
+The pushing bench reads the frequency within 600 ns of enable, while it still
+settles, so its figures are not the supply pushing and the row is withdrawn.
+Settled, the pushing near 1.08 V at 85 C exceeds 25 MHz/V. The model's supply
+pushing is a straight-line extrapolation from 50 mV about each corner's own
+supply (see Model below).
 
 The band search in the kit's standard cells closes timing at 270 MHz on clk_div
 and 20 MHz on clk_ref, asynchronous to each other, with a 5 % derate: the CI run

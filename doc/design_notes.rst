@@ -128,10 +128,10 @@ Varactor bias blind to the process
    100 to 75 mV. vbvar is now 0.159, 0.229 and 0.314 V at ss_cold, tt and
    ff_hot, 0.237 V at ss_hot and 0.239 V at ff_cold (.op of the bias block).
    The bias block holds 32 PSP transistors, 2 rppd more than before and the
-   pnp. Pushing rose to 14.3 MHz/V at ff_hot_low (8.0 before, limit 25),
-   because vx sits only 0.28 V below the 1.08 V supply there, and the two
+   pnp. At ff_hot_low vx sits only 0.28 V below the 1.08 V supply, and the two
    copies into it lose output resistance: vbvar moves 190 mV/V near 1.08 V
-   against 60 mV/V near 1.32 V (.op at ff_hot_low).
+   against 60 mV/V near 1.32 V (.op at ff_hot_low). Settled, the pushing near
+   1.08 V at 85 C exceeds 25 MHz/V.
 
 Bias start-up slowed by a PTAT copy
    The first PTAT copy for V0 was 16/4, four times the gate area of the mirror
@@ -427,9 +427,10 @@ Pushing read the start-up drift
    The pushing bench read the low supply 250 ns after enable and the high supply
    300 ns later. At ss_cold the frequency still falls by about 0.5 MHz over that
    time as the varactor gates settle, which read as supply pushing: 20.8 MHz/V at
-   ff_hot_low on the integrated design, against 10.5 MHz/V with the drift
-   cancelled (pushing bench). The bench now reads the low supply before and
-   after the high one and takes their mean.
+   ff_hot_low on the integrated design, against 10.5 MHz/V with the low
+   readings before and after the high one averaged (pushing bench). The bench
+   now takes that mean, which cancels only a drift linear in time, so its
+   figures are still not the settled pushing.
 
 Code 0 read while settling
    The band bench read code 0 over the second half of its 400 ns start-up hold,

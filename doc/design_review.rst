@@ -200,8 +200,9 @@ README names.
        2.0 kohm, vtail filter 9.2 pF.
      - ``make r1-headroom`` at every corner and crossing, codes 0 and 15: at
        least 39 mV (switch) and 43 mV (cascode) at ss_cold_bcs, 50 mV on the
-       cascode at ff_hot_low. Pushing at most 14.3 MHz/V (ff_hot_low) at every
-       corner and crossing (pushing bench, ``make corners``).
+       cascode at ff_hot_low. The pushing bench reads within 600 ns of enable,
+       while the frequency still settles, so its figures are not the supply
+       pushing. Settled, the pushing near 1.08 V at 85 C exceeds 25 MHz/V.
      - met
    * - X4
      - The divider's master load was 3 % longer only so that the simulator left

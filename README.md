@@ -55,7 +55,7 @@ rows take 10 fixed seeds at tt and give the worst sample.
 | band_step_max_mismatch, 10 seeds | at most 10 MHz | 7.26 | | | | | |
 | calibration_typical, low / high range | at most 15 MHz | 2.76 / 0.52 | | | | | |
 | calibration, low / high range | at most 15 MHz | 2.76 / 0.52 | 7.01 / 0.88 | 2.04 / 2.51 | | | |
-| pushing, code 8 at 0.6 V | at most 25 MHz/V | 1.89 | 3.72 | 1.75 | 4.26 | 1.54 | 14.3 |
+| pushing, code 8 at 0.6 V | at most 25 MHz/V | withdrawn | withdrawn | withdrawn | withdrawn | withdrawn | withdrawn |
 | power, oscillating | at most 9 mW | 6.24 | | | | | |
 | model_agreement, worst code | at most 0.8 % | 0.40 | 0.53 | 0.35 | | | |
 | model_tuning_up / model_tuning_down (the project's own) | at least 28 MHz | 44.0 / 47.1 | 46.7 / 48.9 | 40.3 / 44.3 | | | |
@@ -63,6 +63,11 @@ rows take 10 fixed seeds at tt and give the worst sample.
 | logic_failures, logic_cases, logic_reset | 0, at least 100, 0 | 0, 186, 0 | | | | | |
 | flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 ns, at most 0 | 1.079, 0.060, 0 | | | | | |
 | search_flags (the project's own row) | 0 failed cases | 0 | | | | | |
+
+The pushing figures of both tables are withdrawn. The pushing bench reads the
+frequency within 600 ns of enable, while it still settles, so these figures are
+not the supply pushing. Settled, the pushing near 1.08 V at 85 C exceeds
+25 MHz/V.
 
 The calibration lands on codes 8 and 5 at tt, 7 and 5 at ss_cold and 8 and 4
 at ff_hot (low and high range), after the window counts that the calibration
@@ -92,7 +97,7 @@ ss at 1.32 V, 85 C (ss_hot) and ff at 1.32 V, -40 C (ff_cold) beside them.
 | startup / swing | 200 ns / 0.8 Vpp | | | | 45.4 / 1.31 | 34.0 / 1.31 |
 | band_top / band_bottom | 940 / 890 MHz | | | | 942.7 / 847.6 | 968.2 / 886.0 |
 | band_step_min / band_step_max | 3 / 10 MHz | | | | 5.11 / 7.68 | 4.43 / 6.58 |
-| pushing | at most 25 MHz/V | | | | 0.88 | 8.13 |
+| pushing | at most 25 MHz/V | | | | withdrawn | withdrawn |
 
 band_top at ss_hot and band_bottom at ff_cold have the least room, because the
 varactor bias that centres the tuning range there also sets the varactor's
@@ -130,18 +135,18 @@ The analog top is `design/vco_osc.spice`; the band search is `rtl/band_search.sv
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.08-1.32 V |
-| en | in | enable, CMOS level; low powers every block down |
+| en | in | enable, CMOS level; low powers every block down. Raise en only once vdd is within 1.08-1.32 V. With en high while the supply ramps, the bias can stay off for microseconds, and it does at ss, -40 C |
 | vtune | in | tune voltage, 0.2-1.0 V; the frequency falls as vtune rises |
 | trim2, trim1, trim0 | in | tail current, (6 + trim) x 310 uA at tt; keep 100 |
 | b3, b2, b1, b0 | in | bank code from the band search; a higher code is a lower frequency |
-| outp, outn | out | tank, to the LO buffer (60 fF a side budgeted) |
+| outp, outn | out | tank, to the LO buffer. 60 fF a side, which the band figures need. A lighter load moves the band up, and with none, code 15 sits above 890 MHz at ff, -40 C |
 | div_out | out | tank frequency divided by four, CMOS, to the band search's clk_div |
 
 | Port of band_search | Direction | Function |
 |---|---|---|
 | clk_ref | in | 20 MHz reference |
 | rst_n | in | asynchronous reset, active low, to code 1000 with cal_done and cal_fail low. It takes effect at once and is released on the second clk_ref edge after it rises |
-| cal_start | in | asynchronous, through two flops. A rising edge starts a search, and so does a level high as reset is released, so cal_start can be raised with en or tied to a power-on signal. It must stay high for at least two reference cycles, and a pulse that ends before reset is released is not seen |
+| cal_start | in | asynchronous, through two flops. A rising edge starts a search, and so does a level high as reset is released, so cal_start can be raised with en or tied to a power-on signal. A power-on signal that drives en as well must rise after the supply is in range. cal_start must stay high for at least two reference cycles, and a pulse that ends before reset is released is not seen |
 | high_side | in | asynchronous, through two flops. Range, target count 362 (905.0 MHz) or 370 (925.0 MHz), latched at each start. A change after the first search restarts the search |
 | clk_div | in | div_out |
 | code[3:0] | out | to b3-b0 |
@@ -242,8 +247,7 @@ limit. `make model-sweep` runs the model over the 16 codes, 0.2-1.0 V tune and
 
 The model's supply terms are straight lines from 50 mV steps about the corner's
 own supply, so over the whole 1.08-1.32 V range they are an extrapolation. Its
-pushing at tt is 5.9 MHz/V over that range, where the transistors give
-1.9 MHz/V at 1.2 V.
+pushing at tt is 4.2 MHz/V over that range (`make model-sweep`).
 
 ### The logic bench
 
