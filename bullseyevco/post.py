@@ -207,9 +207,9 @@ def tuning(directory):
 
 
 # supply pushing at code 8
-# The two low-supply readings bracket the high one, so a drift that is linear in
-# time cancels in their mean. The drift within 600 ns of enable is not, so the
-# figure is not the settled pushing.
+# The two low-supply readings bracket the high one, so their mean cancels a drift
+# linear in time. Within 600 ns of enable the frequency still drifts by more than
+# a step moves it, so the figure is not the settled pushing.
 def pushing(directory):
     path = directory / "pushing.data"
     report(f"reading {path}")

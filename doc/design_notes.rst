@@ -429,8 +429,9 @@ Pushing read the start-up drift
    time as the varactor gates settle, which read as supply pushing: 20.8 MHz/V at
    ff_hot_low on the integrated design, against 10.5 MHz/V with the low
    readings before and after the high one averaged (pushing bench). The bench
-   now takes that mean, which cancels only a drift linear in time, so its
-   figures are still not the settled pushing.
+   now takes that mean, which cancels only a drift linear in time. Within
+   600 ns of enable the frequency still drifts by more than a step moves it,
+   so the bench's figures are still not the settled pushing.
 
 Code 0 read while settling
    The band bench read code 0 over the second half of its 400 ns start-up hold,

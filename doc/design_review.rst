@@ -203,7 +203,7 @@ README names.
        cascode at ff_hot_low. The pushing bench reads within 600 ns of enable,
        while the frequency still settles, so its figures are not the supply
        pushing. Settled, the pushing near 1.08 V at 85 C exceeds 25 MHz/V.
-     - met
+     - headroom met, pushing open
    * - X4
      - The divider's master load was 3 % longer only so that the simulator left
        its balanced state.
