@@ -3,8 +3,10 @@ Design review
 
 The plan was read against the specification before any design work, and the
 findings below were worked as concrete cases. R1 to R10 come from the first
-reading, S1 and S2 from a second one, and X1 to X7 from a review of the landed
-schematic. Each row names the run that covers it and what that run showed. Every
+reading, S1 and S2 from a second one, X1 to X7 from a review of the landed
+schematic, Y1 to Y8 from a review of the drawn and signed-off design, and Z1 to
+Z5 from a review of the amplitude-regulation plan. Each row names the run that
+covers it and what that run showed, or says that none is built yet. Every
 run uses the extracted core, bank and varactors and the schematic bias block and
 divider. Runs named ``make ...`` write their output to ``doc/runs/``; bench names
 without a run refer to the CI run of ``signoff/bullseyevco.toml`` (locked corners)
@@ -260,3 +262,89 @@ README names.
        all on 8 cores (ee1c787, before them: 19 min 41 s, 150.1); bench times
        in the README.
      - met
+   * - Y1
+     - The padding's displacement current returns through a ring of 1 um ties; a
+       few ohms there cut the swing below 0.8 Vpp at ff_hot_wcs.
+     - blocks swing at the fast MIM crossing
+     - Not built. The fix is a striped padding with a drawn return estimate.
+     - none yet
+     - open
+   * - Y2
+     - rfmode = 0 leaves out gate and channel resistance of the varactors and
+       core pairs, so the tank's loss is underestimated.
+     - risks swing at ss_cold, code 15
+     - Not built. The fix is estimates beside each device.
+     - none yet
+     - open
+   * - Y3
+     - Off bank switches see about 1.66 V drain-gate at 1.32 V, code 0 (worked,
+       not simulated).
+     - oxide stress, lifetime
+     - Not built. The fix is lower switch-node bias and a stress bench.
+     - none yet
+     - open
+   * - Y4
+     - Bias noise on vbvar frequency-modulates the tank, about -105 dBc/Hz at 1
+       MHz (probe at tt), which the Leeson estimate leaves out.
+     - misses the stretch phase noise
+     - Not built. The fix is a filtered varactor bias and a total-noise row.
+     - none yet
+     - open
+   * - Y5
+     - Trims 000, 001 and 111 leave a tail device in triode at ss_cold_bcs
+       (worked).
+     - trim pins fail at slow corners
+     - Not built. The fix is a trim-following cascode bias.
+     - none yet
+     - open
+   * - Y6
+     - bias_startup passes a dead reference with a glitch at enable.
+     - a dead bias passes
+     - Not built. The fix is a floor on the final tail current.
+     - none yet
+     - open
+   * - Y7
+     - The startup bench passes a decaying swing.
+     - a dying oscillation passes
+     - Not built. The fix is a two-half decay test.
+     - none yet
+     - open
+   * - Y8
+     - The band misses at the MOS skew corners (sf, fs) crossed with the passive
+       corners (runs outside the project).
+     - blocks band_top and band_bottom
+     - Not built. The fix is fixed padding and bounding corners in CI.
+     - none yet
+     - open
+   * - Z1
+     - The amplitude search's peak detector reads the old peak after a cleared
+       bit.
+     - wrong trim code
+     - For the amplitude regulation, which is not built.
+     - none yet
+     - open
+   * - Z2
+     - A 0.1 pF detector load moves band_top below 940 MHz at ss_hot.
+     - blocks band_top
+     - For the amplitude regulation, which is not built.
+     - none yet
+     - open
+   * - Z3
+     - A range change during the amplitude search lets cal_done rise during a
+       new band search.
+     - calibration off by about 20 MHz
+     - For the amplitude regulation, which is not built.
+     - none yet
+     - open
+   * - Z4
+     - Both searches on transistors in the calibration runs exceed CI's budget.
+     - CI time
+     - For the amplitude regulation, which is not built.
+     - none yet
+     - open
+   * - Z5
+     - Trims 000, 001 and 111 lose tail headroom at ss_cold_bcs, as Y5.
+     - trim pins fail at slow corners
+     - For the amplitude regulation, which is not built.
+     - none yet
+     - open

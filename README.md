@@ -307,9 +307,17 @@ CI on a clean clone of commit 36293bf took 26 min 59 s on 8 cores and used
 `.ci/run`), against 30 minutes and 200 CPU-minutes. Clean clones of da829e3
 and 814a713, with the same circuits and benches and the same figures, took
 27 min 55 s and 199.3 CPU-minutes (11794 s user and 163 s system) and 28 min
-25 s and 199.7 CPU-minutes (11811 s user and 169 s system). The budget holds
-with almost no room, and a 2-core machine needs about 100 minutes of CI's 120. The model and logic benches and the two faults that
-rerun them added about 40 CPU-minutes to the 150 of commit ee1c787. The five
+25 s and 199.7 CPU-minutes (11811 s user and 169 s system). The model and logic
+benches and the two faults that rerun them added about 40 CPU-minutes to the 150
+of commit ee1c787.
+
+Those runs were on a machine where `make r10-timing` at tt took 126 s of CPU. On
+another 8-core machine a clean clone of 56875ef, with the same circuits and
+benches, took 46 min 30 s and 19867 s of CPU (19620 s user and 247 s system),
+where `make r10-timing` at tt on 85a3fc3 took 233.9 s of CPU (227.7 s user and
+6.1 s system, alone). CI therefore costs 85 units of that run, against a budget
+of 65 units and 30 minutes, and a 2-core machine of that speed would need about
+165 minutes of CI's 120. The overrun is listed in `signoff/pending`. The five
 configurations run side by side, so more simulations than cores run at first,
 and each run's wall time below is longer than its own CPU time.
 
@@ -334,8 +342,10 @@ simulations (`doc/runs/r10_timing.txt`).
 
 ## Status
 
-Every row of the specification and every part is built, and `signoff/pending`
-is empty: the CI run of 36293bf ended SIGNOFF PASS on all five configurations.
+Every row of the specification is built, and the CI run of 56875ef ended
+SIGNOFF PASS on all five configurations. `signoff/pending` lists what is still
+open: CI's cost, the settled supply pushing, and the tests and runs of the
+findings of the review of the drawn design (Y1 to Y8), which are not built.
 The design-review findings and their runs are in `doc/design_review.rst`, the
 design failures met so far in `doc/design_notes.rst`, and the datasheet in
 `doc/datasheet.rst`.
