@@ -8,7 +8,7 @@ CONFIGS := $(CONFIG) signoff/crossings.toml signoff/vco_core.toml signoff/vco_ba
 RTL_BENCHES := band_search_tb band_search_fail_tb band_search_reset_tb
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all calibrate test pytest rtl rtl-test logic logic-synthetic model-sweep flow signoff layout extracted layout-pictures review-runs r1-headroom r3-tank r9-varactor r6-divider corners corners-tuning step-halving r10-timing clean
+.PHONY: all calibrate test pytest rtl rtl-test latchup logic logic-synthetic model-sweep flow signoff layout extracted layout-pictures review-runs r1-headroom r3-tank r9-varactor r6-divider corners corners-tuning step-halving r10-timing clean
 
 # run the benches' post steps with the project's own Python packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -33,7 +33,7 @@ calibrate: rtl extracted $(VENV)/ready
 	scripts/calibrate.sh
 
 # every test, ending in the sign-off run
-test: pytest rtl-test signoff
+test: pytest rtl-test latchup signoff
 
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
@@ -78,6 +78,12 @@ extracted: layout $(VENV)/ready
 	  signoff extract layout/extract.toml $$cell && \
 	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice -o build/merged/$$cell.spice || exit 1; \
 	done
+
+# latch-up spacing of the drawn blocks: each part of N+ Activ outside NWell
+# within 20 um of a substrate tie. Sign-off's DRC runs the kit's LU.b, which
+# flags a shape only when no part of it comes that close.
+latchup: layout
+	klayout -zz -rd layouts="$(DRAWN:%=build/layout/%.gds)" -rd limit=20 -r layout/latchup.py
 
 # redraw and save the layout pictures in doc/
 layout-pictures:

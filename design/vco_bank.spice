@@ -32,11 +32,14 @@ XMi0p off0 b0 vdd vdd sg13_lv_pmos w=2u l=0.13u
 * because the model holds no substrate resistance. It also follows the tank's
 * mean level (about -1.1 pF/V), so a tail current that moves with the supply
 * pushes the frequency up.
-* 88 x 88 um drain: 3.4 pF differential at the oscillating swing, which places
-* the band between its limits at every corner and crossing, extracted. It gave
-* up 0.16 pF to the core's wider NMOS pair and larger coupling caps.
-XDp outp vss vss vss sg13_lv_nmos w=10u l=0.13u ad=7744p pd=352u as=3.4p ps=20.7u
-XDn outn vss vss vss sg13_lv_nmos w=10u l=0.13u ad=7744p pd=352u as=3.4p ps=20.7u
+* 96 x 88 um drain, combed by two substrate tie fingers, 7709 um2 and 708 um of
+* edge: 3.4 pF differential at the oscillating swing, which places the band
+* between its limits at every corner and crossing, extracted. No part of the
+* n+ lies more than 17 um from a tie, inside the kit's 20 um latch-up spacing.
+* The notches are 0.15 um wider than the fingers need, so that the drain sheds
+* the 22 fF a side that the fingers' metal adds to vss in extraction.
+XDp outp vss vss vss sg13_lv_nmos w=10u l=0.13u ad=7709p pd=708u as=3.4p ps=20.7u
+XDn outn vss vss vss sg13_lv_nmos w=10u l=0.13u ad=7709p pd=708u as=3.4p ps=20.7u
 
 * bit 3: eight units, each its own instance so mismatch draws per unit
 * Off, the switch nodes sit at vdd through rppd, so the swing on them never

@@ -380,7 +380,9 @@ Curves
 
 .. figure:: layout_vco_bank.png
 
-   Bank layout, a common-centroid array of unit cells with dummies.
+   Bank layout, a common-centroid array of unit cells with dummies, above the
+   fixed padding: two n+ combs, each in a ring of substrate ties with two tie
+   fingers up it.
 
 .. figure:: layout_vco_var.png
 

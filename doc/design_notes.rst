@@ -296,6 +296,18 @@ Padding shorted to vss
    The padding NMOS's gate-contact metal overlapped its drain strip. The gate
    is contacted beyond the source strip now.
 
+Padding past the latch-up spacing
+   Each 88 um square of padding n+ had only its ring of ties, so its middle lay
+   45.9 um from a substrate tie, against the kit's 20 um. The kit's deck flags
+   an N+ shape only when no part of it comes within 20 um of a tie, and the
+   square met the ring along its edges, so sign-off passed it. The drain is now
+   a 96 x 88 um comb, with two tie fingers up it from the ring, and no part of
+   it lies more than 16.66 um from a tie (make latchup). The notches give up
+   the bottom area that the fingers' metal adds to vss in extraction (22 fF a
+   side), and the band bench at ff_cold, on the extracted blocks, moved by
+   0.05 MHz: 968.12 and 885.98 MHz at codes 0 and 15, against 968.17 and
+   886.03 in make corners (doc/runs/corners.txt).
+
 Varactor top plates apart
    The 70 um cmim PCell insets its TopMetal1 by 0.35 um, while the 44 um one
    overhangs by 0.05 um, so fills measured from the MIM edge missed the plates.

@@ -54,7 +54,7 @@ README names.
      - The kit moves capacitor types apart (gate -3.8 %, junction +8 %, MIM +10 %
        at ss), so the top step can exceed 10 MHz at ss_cold.
      - risks band_step_max at ss_cold
-     - Fixed capacitance as NMOS drain junction (two 88 um squares in the
+     - Fixed capacitance as NMOS drain junction (two 96 x 88 um combs in the
        bank) against the core's gate capacitance, LSB about 110 fF, code 0 near
        959 MHz at tt (see X1).
      - band bench at the locked corners and the three crossings of CI: steps
@@ -263,7 +263,8 @@ README names.
        in the README.
      - met
    * - Y1
-     - The padding's displacement current returns through a ring of 1 um ties; a
+     - The padding's displacement current returns through 1 um ties, a ring and
+       two fingers up the drain, with no return resistance in the netlist; a
        few ohms there cut the swing below 0.8 Vpp at ff_hot_wcs.
      - blocks swing at the fast MIM crossing
      - Not built. The fix is a striped padding with a drawn return estimate.

@@ -735,48 +735,74 @@ def inverter(block, x, y):
     return pad, strap
 
 
-def padding(block, side, inner, bottom):
-    """One side's fixed padding: an NMOS whose drain is an 88 um square of n+.
+PAD_WIDTH = 96.0              # padding drain, across the columns
+PAD_HEIGHT = 88.0             # padding drain, along the columns
+PAD_COLUMN = 3.0              # Metal1 column pitch over the drain
+PAD_TIES = (10, 21)           # columns given over to a substrate tie finger
+PAD_NOTCH = 4.35              # tie finger 1 um wide, 1.675 um to the n+ each side
+PAD_SPINE = 3.0               # n+ that joins the drain's fingers at the top
 
-    The square starts at inner from the tank axis and at bottom, with the
-    transistor on its far edge, gate and source on vss, inside a ring of
-    substrate ties. TopMetal1 fingers over the square join the tank bus.
-    Returns the ring's strips and the wiring figures for the tally.
+
+def padding(block, side, inner, bottom):
+    """One side's fixed padding: an NMOS whose drain is a comb of n+.
+
+    The drain is a 96 x 88 um rectangle from inner off the tank axis and from
+    bottom, with the transistor on its far edge, gate and source on vss. Two
+    substrate tie fingers run up into it from the bottom, so that it is three
+    fingers of n+ 28.65-29.3 um wide, joined by a 3 um spine at the top, and no
+    part of it lies more than 16.66 um from a tie (make latchup; the kit allows
+    20 um). The notches leave 7708.5 um2 and 708 um of edge. They are 0.15 um
+    wider than the fingers need, and the 26 um2 of junction that costs matches
+    the 22 fF a side that the fingers' metal adds to vss in extraction. A ring
+    of ties goes round it all. The Metal2 straps stop at the notches, clear of the tie
+    fingers, and TopMetal1 fingers over the drain join the tank bus.
+    Returns the ring's strips and fingers, and the wiring figures for the tally.
     """
-    square = 88.0
     device = block.device("nmos", w="10u", l="0.13u", ng="1")
     width = device.dbbox_per_layer(block.layer("Activ")).width()
-    centre = bottom + square / 2
-    x_square = -inner - square if side < 0 else inner
+    centre = bottom + PAD_HEIGHT / 2
+    x_square = -inner - PAD_WIDTH if side < 0 else inner
     if side < 0:
         placed = block.place(device, x_square - width, centre - 5.0)
         source, _ = placed.strips()
     else:
-        placed = block.place(device, x_square + square, centre - 5.0)
+        placed = block.place(device, x_square + PAD_WIDTH, centre - 5.0)
         _, source = placed.strips()
-    block.box("Activ", x_square, bottom, x_square + square, bottom + square)
 
-    # contact the square on a 3 um grid
-    columns = [x_square + 1.5 + 3.0 * i for i in range(int(square / 3.0))]
-    for x in columns:
-        block.box("Metal1", x - 0.13, bottom + 0.2, x + 0.13, bottom + square - 0.2)
-        block.cuts("Cont", db.DBox(x - 0.08, bottom + 0.3, x + 0.08, bottom + square - 0.3), 0.16, 0.20)
+    # the comb: fingers between the notches, and the spine over them
+    count = int(PAD_WIDTH / PAD_COLUMN)
+    columns = [x_square + PAD_COLUMN / 2 + PAD_COLUMN * i for i in range(count)]
+    notches = [columns[i] for i in PAD_TIES]
+    edges = [x_square] + [x for c in notches for x in (c - PAD_NOTCH / 2, c + PAD_NOTCH / 2)] + [x_square + PAD_WIDTH]
+    spine = bottom + PAD_HEIGHT - PAD_SPINE
+    for x1, x2 in zip(edges[0::2], edges[1::2]):
+        block.box("Activ", x1, bottom, x2, spine)
+    block.box("Activ", x_square, spine, x_square + PAD_WIDTH, bottom + PAD_HEIGHT)
+
+    # contact the fingers on a 3 um grid
+    for i, x in enumerate(columns):
+        if i in PAD_TIES:
+            continue
+        block.box("Metal1", x - 0.13, bottom + 0.2, x + 0.13, bottom + PAD_HEIGHT - 0.2)
+        block.cuts("Cont", db.DBox(x - 0.08, bottom + 0.3, x + 0.08, bottom + PAD_HEIGHT - 0.3), 0.16, 0.20)
 
     # strap the columns on Metal2 and lift the straps into a TopMetal1 sheet
     rows = 14
-    pitch = (square - 2.0) / rows
+    pitch = (PAD_HEIGHT - 2.0) / rows
     stacks = 0
     for j in range(rows):
         y = bottom + 1.0 + j * pitch + (pitch - 2.0) / 2
-        block.box("Metal2", x_square + 0.5, y, x_square + square - 0.5, y + 2.0)
-        for x in columns:
-            block.cuts("Via1", db.DBox(x - 0.095, y + 0.05, x + 0.095, y + 1.95), 0.19, 0.29)
+        for x1, x2 in zip(edges[0::2], edges[1::2]):
+            block.box("Metal2", max(x1, x_square + 0.5), y, min(x2, x_square + PAD_WIDTH - 0.5), y + 2.0)
+        for i, x in enumerate(columns):
+            if i not in PAD_TIES:
+                block.cuts("Via1", db.DBox(x - 0.095, y + 0.05, x + 0.095, y + 1.95), 0.19, 0.29)
         for k in range(5):
-            x = x_square + 4.0 + k * (square - 12.0) / 4
+            x = x_square + 4.0 + k * (PAD_WIDTH - 12.0) / 4
             stack = block.via("Metal2", "TopMetal1", x, y, x + 4.0, y + 2.0)
             stacks += 1
         # one TopMetal1 finger a strap, because a sheet this wide would need slits
-        block.box("TopMetal1", x_square, y - 1.0, x_square + square, y + 3.0)
+        block.box("TopMetal1", x_square, y - 1.0, x_square + PAD_WIDTH, y + 3.0)
 
     # gate and source to the ring, contacted beyond the source strip, clear of the drain
     gate = placed.gates()[0]
@@ -789,17 +815,23 @@ def padding(block, side, inner, bottom):
     x1, x2 = sorted((x + side * 0.25, source.center().x))
     block.box("Metal1", x1, active.top + 0.85, x2, active.top + 1.15)
     block.box("Metal1", source.left, source.top - 0.2, source.right, active.top + 1.15)
-    far = side * (inner + square + width + 2.0)
+    far = side * (inner + PAD_WIDTH + width + 2.0)
     block.box("Metal1", min(source.left, far), source.bottom, max(source.right, far), source.bottom + 2.0)
 
     # ring of substrate ties
     near = side * (inner - 2.0)
-    low, high = bottom - 3.0, bottom + square + 2.0
+    low, high = bottom - 3.0, bottom + PAD_HEIGHT + 2.0
     ring = [tap_strip(block, "ptap1", x - 0.5, x + 0.5, low, length=high + 1.0 - low) for x in (near, far)]
     for y in (low, high):
         strip = tap_strip(block, "ptap1", min(near, far) + 1.1, max(near, far) - 1.1, y)
         block.box("Metal1", min(near, far) - 0.42, strip.bottom, max(near, far) + 0.42, strip.top)
         ring.append(strip)
+
+    # tie fingers up the notches, 0.6 um clear of the ring's bottom strip and joined to it on Metal1
+    for c in notches:
+        finger = tap_strip(block, "ptap1", c - 0.5, c + 0.5, low + 1.6, length=spine - (PAD_NOTCH / 2 - 0.5) - (low + 1.6))
+        block.box("Metal1", finger.left, ring[2].bottom, finger.right, finger.bottom + 1.0)
+        ring.append(finger)
     return ring, stack, stacks, rows
 
 

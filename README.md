@@ -196,8 +196,9 @@ simulations) on the project's 8-core machine:
 
     make calibrate
 
-The tests (pytest, the band search's Icarus benches, then `signoff run` on the
-five configurations side by side, each to its log in `build/logs/`):
+The tests (pytest, the band search's Icarus benches, the latch-up spacing of
+the drawn blocks, then `signoff run` on the five configurations side by side,
+each to its log in `build/logs/`):
 
     make test
 
@@ -211,6 +212,15 @@ extracts them through `signoff extract` and merges each device's fingers into
 `build/merged/`. The configurations `signoff/vco_core.toml`, `vco_bank.toml` and
 `vco_var.toml` run DRC, LVS and one row on each drawn block, and the bank's two
 planted faults (a layout short and a bit built from three units) must be caught.
+
+`make latchup` measures how far each part of N+ Activ outside NWell lies from
+a substrate tie in the drawn blocks, against the kit's 20 um: the core's worst is
+11.21 um and the bank's 16.66 um, and the varactors have no N+ outside NWell
+(`make latchup`, drawn layouts of this commit). Sign-off's DRC runs the kit's
+LU.b, which flags an N+ shape only when no part of it comes within 20 um, so
+this check stands in for it (`signoff/pending`, latchup_each_part). Its tests
+include a copy of the bank drawn without the padding's tie fingers, which it
+must fail.
 
 ### The model
 
@@ -344,8 +354,10 @@ simulations (`doc/runs/r10_timing.txt`).
 
 Every row of the specification is built, and the CI run of 56875ef ended
 SIGNOFF PASS on all five configurations. `signoff/pending` lists what is still
-open: CI's cost, the settled supply pushing, and the tests and runs of the
-findings of the review of the drawn design (Y1 to Y8), which are not built.
+open: CI's cost, the settled supply pushing, the tests and runs of the
+findings of the review of the drawn design (Y1 to Y8), which are not built, and
+the latch-up spacing of each part of the n+, which sign-off cannot judge and
+`make latchup` checks.
 The design-review findings and their runs are in `doc/design_review.rst`, the
 design failures met so far in `doc/design_notes.rst`, and the datasheet in
 `doc/datasheet.rst`.
