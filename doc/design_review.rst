@@ -260,8 +260,11 @@ README names.
        their faults: 26 min 59 s and 192.4 CPU-minutes for commit 36293bf,
        27 min 55 s and 199.3 for da829e3, 28 min 25 s and 199.7 for 814a713,
        all on 8 cores (ee1c787, before them: 19 min 41 s, 150.1); bench times
-       in the README.
-     - met
+       in the README. On two other 8-core machines 56875ef took 46 min 30 s
+       and 85 units of ``make r10-timing`` at tt on 85a3fc3 (about 165 minutes
+       on 2 cores), and f4879b5 24 min 37 s and 119 units (about 87 minutes
+       on 2 cores), against 65 units.
+     - open (ci_time in ``signoff/pending``)
    * - Y1
      - The padding's displacement current returns through 1 um ties, a ring and
        two fingers up the drain, with no return resistance in the netlist; a

@@ -754,8 +754,8 @@ def padding(block, side, inner, bottom):
     20 um). The notches leave 7708.5 um2 and 708 um of edge. They are 0.15 um
     wider than the fingers need, and the 26 um2 of junction that costs matches
     the 22 fF a side that the fingers' metal adds to vss in extraction. A ring
-    of ties goes round it all. The Metal2 straps stop at the notches, clear of the tie
-    fingers, and TopMetal1 fingers over the drain join the tank bus.
+    of ties goes round it all. The Metal2 straps stop at the notches, clear of
+    the tie fingers, and TopMetal1 fingers over the drain join the tank bus.
     Returns the ring's strips and fingers, and the wiring figures for the tally.
     """
     device = block.device("nmos", w="10u", l="0.13u", ng="1")
@@ -770,19 +770,18 @@ def padding(block, side, inner, bottom):
         _, source = placed.strips()
 
     # the comb: fingers between the notches, and the spine over them
-    count = int(PAD_WIDTH / PAD_COLUMN)
-    columns = [x_square + PAD_COLUMN / 2 + PAD_COLUMN * i for i in range(count)]
-    notches = [columns[i] for i in PAD_TIES]
+    grid = [x_square + PAD_COLUMN / 2 + PAD_COLUMN * i for i in range(int(PAD_WIDTH / PAD_COLUMN))]
+    notches = [grid[i] for i in PAD_TIES]
+    columns = [x for i, x in enumerate(grid) if i not in PAD_TIES]
     edges = [x_square] + [x for c in notches for x in (c - PAD_NOTCH / 2, c + PAD_NOTCH / 2)] + [x_square + PAD_WIDTH]
+    fingers = list(zip(edges[0::2], edges[1::2]))
     spine = bottom + PAD_HEIGHT - PAD_SPINE
-    for x1, x2 in zip(edges[0::2], edges[1::2]):
+    for x1, x2 in fingers:
         block.box("Activ", x1, bottom, x2, spine)
     block.box("Activ", x_square, spine, x_square + PAD_WIDTH, bottom + PAD_HEIGHT)
 
     # contact the fingers on a 3 um grid
-    for i, x in enumerate(columns):
-        if i in PAD_TIES:
-            continue
+    for x in columns:
         block.box("Metal1", x - 0.13, bottom + 0.2, x + 0.13, bottom + PAD_HEIGHT - 0.2)
         block.cuts("Cont", db.DBox(x - 0.08, bottom + 0.3, x + 0.08, bottom + PAD_HEIGHT - 0.3), 0.16, 0.20)
 
@@ -792,11 +791,10 @@ def padding(block, side, inner, bottom):
     stacks = 0
     for j in range(rows):
         y = bottom + 1.0 + j * pitch + (pitch - 2.0) / 2
-        for x1, x2 in zip(edges[0::2], edges[1::2]):
+        for x1, x2 in fingers:
             block.box("Metal2", max(x1, x_square + 0.5), y, min(x2, x_square + PAD_WIDTH - 0.5), y + 2.0)
-        for i, x in enumerate(columns):
-            if i not in PAD_TIES:
-                block.cuts("Via1", db.DBox(x - 0.095, y + 0.05, x + 0.095, y + 1.95), 0.19, 0.29)
+        for x in columns:
+            block.cuts("Via1", db.DBox(x - 0.095, y + 0.05, x + 0.095, y + 1.95), 0.19, 0.29)
         for k in range(5):
             x = x_square + 4.0 + k * (PAD_WIDTH - 12.0) / 4
             stack = block.via("Metal2", "TopMetal1", x, y, x + 4.0, y + 2.0)
@@ -827,10 +825,13 @@ def padding(block, side, inner, bottom):
         block.box("Metal1", min(near, far) - 0.42, strip.bottom, max(near, far) + 0.42, strip.top)
         ring.append(strip)
 
-    # tie fingers up the notches, 0.6 um clear of the ring's bottom strip and joined to it on Metal1
+    # tie fingers up the notches, from 0.6 um above the ring's bottom strip, joined
+    # to it on Metal1, to as far below the spine as they stand off the n+ beside them
+    start, end = low + 1.6, spine - (PAD_NOTCH / 2 - 0.5)
+    bottom_strip = ring[2]
     for c in notches:
-        finger = tap_strip(block, "ptap1", c - 0.5, c + 0.5, low + 1.6, length=spine - (PAD_NOTCH / 2 - 0.5) - (low + 1.6))
-        block.box("Metal1", finger.left, ring[2].bottom, finger.right, finger.bottom + 1.0)
+        finger = tap_strip(block, "ptap1", c - 0.5, c + 0.5, start, length=end - start)
+        block.box("Metal1", finger.left, bottom_strip.bottom, finger.right, finger.bottom + 1.0)
         ring.append(finger)
     return ring, stack, stacks, rows
 

@@ -6,10 +6,11 @@
 # For each layout it prints the worst distance and, past the limit, where the
 # parts that lie beyond it are. The distance is Euclidean: the ties are grown
 # by a 64-sided polygon inscribed in the circle, so a figure reads at most
-# 0.12 % high, never low, and the worst is found by bisection to 0.01 um. A
-# layout that cannot be read, has more than one top cell, or has N+ Activ and
-# no tie to measure from fails, as does any part past the limit. A layout with
-# no N+ Activ outside NWell has nothing to judge, and says so.
+# 0.12 % high, never low, and the worst is the smallest multiple of 0.01 um
+# that reaches every part, found by bisection. A layout that cannot be read,
+# has more than one top cell, or has N+ Activ and no tie to measure from fails,
+# as does any part past the limit. A layout with no N+ Activ outside NWell has
+# nothing to judge, and says so.
 
 import math
 import sys
@@ -58,18 +59,17 @@ def beyond(nplus, ties, radius, dbu):
 
 
 def worst(nplus, ties, dbu):
-    """The largest distance from any part of N+ to its nearest tie, in um."""
+    """The largest distance from any part of N+ to its nearest tie, in um,
+    as the smallest multiple of the resolution that reaches every part."""
     box = (nplus + ties).bbox()
-    low, high = 0.0, math.hypot(box.width(), box.height()) * dbu + 1.0
-    if not beyond(nplus, ties, high, dbu).is_empty():
-        raise ValueError("N+ lies beyond the reach of every tie")
-    while high - low > RESOLUTION:
-        middle = (low + high) / 2
-        if beyond(nplus, ties, middle, dbu).is_empty():
+    low, high = 0, math.ceil(math.hypot(box.width(), box.height()) * dbu / RESOLUTION)  # the diagonal reaches all
+    while high - low > 1:
+        middle = (low + high) // 2
+        if beyond(nplus, ties, middle * RESOLUTION, dbu).is_empty():
             high = middle
         else:
             low = middle
-    return high
+    return high * RESOLUTION
 
 
 def check(path, limit):

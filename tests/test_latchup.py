@@ -14,10 +14,10 @@ CASES = ROOT / "tests" / "cases" / "latchup_cases.py"
 LINE = re.compile(r"latchup: (\S+): worst N\+ Activ to substrate tie ([0-9.]+) um, limit 20 um: (pass|FAIL)")
 
 
-def klayout(*args):
+def klayout(*args, **options):
     """Run KLayout in batch mode; the tests fail, not skip, without it."""
     assert shutil.which("klayout"), "klayout is not installed"
-    return subprocess.run(["klayout", "-zz", *args], capture_output=True, text=True, timeout=300)
+    return subprocess.run(["klayout", "-zz", *args], capture_output=True, text=True, timeout=300, **options)
 
 
 def check(*paths, limit=None):
@@ -122,7 +122,11 @@ def test_garbled_limit_fails(cases):
 
 
 def test_planted_padding_without_fingers_fails(tmp_path):
-    """The bank drawn from a copy of layout/draw.py with tests/faults/padding_ring_only.patch."""
+    """The bank drawn from a copy of layout/draw.py with tests/faults/padding_ring_only.patch.
+
+    Without the fingers, the drain's middle lies 44 um below its top edge and
+    2 um more to the ring's top strip: 46 um.
+    """
     (tmp_path / "layout").mkdir()
     shutil.copy(ROOT / "layout" / "draw.py", tmp_path / "layout" / "draw.py")
     patch = subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / "padding_ring_only.patch")],
@@ -131,12 +135,10 @@ def test_planted_padding_without_fingers_fails(tmp_path):
     (tmp_path / "tmp").mkdir()
     env = {**os.environ, "TMPDIR": str(tmp_path / "tmp"),
            "KLAYOUT_PATH": os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")}
-    assert shutil.which("klayout"), "klayout is not installed"
-    draw = subprocess.run(["klayout", "-zz", "-r", "layout/draw.py"], cwd=tmp_path, env=env,
-                          capture_output=True, text=True, timeout=300)
+    draw = klayout("-r", "layout/draw.py", cwd=tmp_path, env=env)
     assert draw.returncode == 0, draw.stdout + draw.stderr
     run = check(tmp_path / "build" / "layout" / "vco_bank.gds")
     assert run.returncode == 1
     match = LINE.match(run.stdout.splitlines()[0])
     assert match and match.group(1) == "vco_bank" and match.group(3) == "FAIL", run.stdout
-    assert float(match.group(2)) > 40
+    assert float(match.group(2)) == pytest.approx(46.0, abs=0.05)

@@ -215,8 +215,9 @@ planted faults (a layout short and a bit built from three units) must be caught.
 
 `make latchup` measures how far each part of N+ Activ outside NWell lies from
 a substrate tie in the drawn blocks, against the kit's 20 um: the core's worst is
-11.21 um and the bank's 16.66 um, and the varactors have no N+ outside NWell
-(`make latchup`, drawn layouts of this commit). Sign-off's DRC runs the kit's
+11.20 um and the bank's 16.66 um, and the varactors have no N+ outside NWell
+(`make latchup` on the layouts drawn from commit f4879b5's layout/draw.py, whose
+drawing has not changed since). Sign-off's DRC runs the kit's
 LU.b, which flags an N+ shape only when no part of it comes within 20 um, so
 this check stands in for it (`signoff/pending`, latchup_each_part). Its tests
 include a copy of the bank drawn without the padding's tie fingers, which it
@@ -327,7 +328,12 @@ benches, took 46 min 30 s and 19867 s of CPU (19620 s user and 247 s system),
 where `make r10-timing` at tt on 85a3fc3 took 233.9 s of CPU (227.7 s user and
 6.1 s system, alone). CI therefore costs 85 units of that run, against a budget
 of 65 units and 30 minutes, and a 2-core machine of that speed would need about
-165 minutes of CI's 120. The overrun is listed in `signoff/pending`. The five
+165 minutes of CI's 120. On a third 8-core machine, where `make r10-timing` at
+tt on 85a3fc3 took 87.2 s of CPU (86.0 s user and 1.1 s system, alone), a clean
+clone of f4879b5 took 24 min 37 s and 10390 s of CPU (10283 s user and 107 s
+system): 119 units, within 30 minutes but not within 65 units, and a 2-core
+machine of that speed would need about 87 minutes. The overrun is listed in
+`signoff/pending`. The five
 configurations run side by side, so more simulations than cores run at first,
 and each run's wall time below is longer than its own CPU time.
 
@@ -352,8 +358,8 @@ simulations (`doc/runs/r10_timing.txt`).
 
 ## Status
 
-Every row of the specification is built, and the CI run of 56875ef ended
-SIGNOFF PASS on all five configurations. `signoff/pending` lists what is still
+Every row of the specification is built, and the CI runs of 56875ef and
+f4879b5 ended SIGNOFF PASS on all five configurations. `signoff/pending` lists what is still
 open: CI's cost, the settled supply pushing, the tests and runs of the
 findings of the review of the drawn design (Y1 to Y8), which are not built, and
 the latch-up spacing of each part of the n+, which sign-off cannot judge and
